@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists symbols test signoff clean
+.PHONY: all netlists symbols test signoff check clean
 
 all: netlists
 
@@ -30,10 +30,16 @@ design/xschem/%.sym: design/xschem/%.sch
 	echo "T {Generated from $*.sch by make symbols} -130 50 0 0 0.15 0.15 {layer=13}" >> $@
 
 test: netlists
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON) tests/run.py
+
+# sign off every configuration; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists
-	signoff run signoff/inslew.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

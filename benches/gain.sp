@@ -1,0 +1,36 @@
+* gain: closed-loop gain from the two ends of the input range
+.include ../design/inslew.spice
+
+vsup vdd 0 {vdd}
+vvss vss 0 0
+vcm_src vcm_s 0 0.9
+rcm vcm_s vcm 50
+ibias vdd ibias 19u
+rbias ibias vss 10meg
+
+* clock: high is the p1 group, low is p2
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_s clk 50
+
+* five samples at 0.75 V, then five at 1.05 V; the step falls in p2
+vin_src vin_s 0 pwl(0 0.75 460n 0.75 461n 1.05)
+rin vin_s vin 50
+
+vhold hold 0 0
+vtsel tsel 0 0
+vaten aten 0 0
+vatenb aten_b 0 {vdd}
+vatin atest_in 0 0
+cpin atest_out 0 50p
+
+xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.save v(out)
+.tran 0.2n 1.02u
+
+* read the last sample of each level at the clk rise that ends its p2
+.meas tran low find v(out) at=500n
+.meas tran high find v(out) at=1u
+.meas tran gain param='(high - low) / 0.3'
+.end

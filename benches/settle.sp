@@ -1,0 +1,48 @@
+* settle: amplify-phase settling of a 0.6 V output step, both directions
+.include ../design/inslew.spice
+
+vsup vdd 0 {vdd}
+vvss vss 0 0
+vcm_src vcm_s 0 0.9
+rcm vcm_s vcm 50
+ibias_dut vdd ibias_dut 19u
+rbias_dut ibias_dut vss 10meg
+ibias_ref vdd ibias_ref 19u
+rbias_ref ibias_ref vss 10meg
+
+vhold hold 0 0
+vtsel tsel 0 0
+vaten aten 0 0
+vatenb aten_b 0 {vdd}
+vatin atest_in 0 0
+
+* stage at 10 MS/s: the input alternates 1.05 and 0.75 V, so out steps 1.2 to 0.6 V and back
+vclk_dut clk_dut_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n 9)
+rclk_dut clk_dut_s clk_dut 50
+vin_dut vin_dut_s 0 pulse(0.75 1.05 60n 1n 1n 99n 200n)
+rin_dut vin_dut_s vin_dut 50
+cpin_dut atest_out_dut 0 50p
+xdut vin_dut vcm ibias_dut clk_dut hold tsel aten aten_b atest_in atest_out_dut out_dut vdd vss inslew
+xload_dut out_dut vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* reference: the same samples with p1a and p2 lengthened to 1 us
+vclk_ref clk_ref_s 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
+rclk_ref clk_ref_s clk_ref 50
+vin_ref vin_ref_s 0 pwl(0 1.05 1.5u 1.05 1.501u 0.75 3.5u 0.75 3.501u 1.05)
+rin_ref vin_ref_s vin_ref 50
+cpin_ref atest_out_ref 0 50p
+xref vin_ref vcm ibias_ref clk_ref hold tsel aten aten_b atest_in atest_out_ref out_ref vdd vss inslew
+xload_ref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.save v(out_dut) v(out_ref)
+.tran 0.2n 6.01u
+
+* falling step: 1.2 V sample, then 0.6 V; rising step: 0.6 V, then 1.2 V
+.meas tran fall_dut find v(out_dut) at=700n
+.meas tran rise_dut find v(out_dut) at=800n
+.meas tran fall_ref find v(out_ref) at=4u
+.meas tran rise_ref find v(out_ref) at=6u
+.meas tran error_fall_pct param='abs(fall_dut - fall_ref) / 0.6 * 100'
+.meas tran error_rise_pct param='abs(rise_dut - rise_ref) / 0.6 * 100'
+.meas tran error_pct param='max(error_fall_pct, error_rise_pct)'
+.end

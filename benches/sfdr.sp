@@ -1,0 +1,45 @@
+* sfdr: spectrum of 64 output samples of a coherent 0.3 Vpp sine
+.include ../design/inslew.spice
+
+vsup vdd 0 {vdd}
+vvss vss 0 0
+vcm_src vcm_s 0 0.9
+rcm vcm_s vcm 50
+ibias vdd ibias 19u
+rbias ibias vss 10meg
+
+* clock: high is the p1 group, low is p2
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_s clk 50
+
+* 31 cycles in 64 samples at 10 MS/s
+vin_src vin_s 0 sin(0.9 0.15 4.84375meg)
+rin vin_s vin 50
+
+vhold hold 0 0
+vtsel tsel 0 0
+vaten aten 0 0
+vatenb aten_b 0 {vdd}
+vatin atest_in 0 0
+cpin atest_out 0 50p
+
+xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.save v(out)
+.tran 0.2n 6.81u
+
+.control
+run
+* write the 64 samples after 4 warm-up samples, each read at the clk rise that ends its p2
+* echo keeps six significant digits (10 uV), well below the 0.3 mV spurs that the row is about.
+shell rm -f samples.txt
+let index = 0
+while index < 64
+  let t_read = 500n + index * 100n
+  meas tran sample find v(out) at=$&t_read
+  echo $&sample >> samples.txt
+  let index = index + 1
+end
+.endc
+.end
