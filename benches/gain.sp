@@ -6,7 +6,7 @@ vvss vss 0 0
 vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 50
 ibias vdd ibias 19u
-rbias ibias vss 10meg
+rbias vdd ibias 10meg
 
 * clock: high is the p1 group, low is p2
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)

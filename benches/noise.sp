@@ -16,7 +16,7 @@ voff off 0 0
 * The bootstrap capacitor floats at DC, so the test-input gate (tsel = 1) stands in for the bootswitch here;
 * the sampled noise on Cs is kT/C whatever the switch's resistance.
 ibias_s vdd ibias_s 19u
-rbias_s ibias_s vss 10meg
+rbias_s vdd ibias_s 10meg
 xbias_s ibias_s vbn_s vbcn_s vbcp_s vbp_s vdd vss bias
 xnet_s vin vcm atest_in x_s out_s atest_out_s on off on off off on on off off on off on vdd vss scnet
 xota_s vcm x_s out_s vbn_s vbcn_s vbcp_s vbp_s vdd vss ota
@@ -24,7 +24,7 @@ xload_s out_s vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * amplify: bs to vcm, f to out; x gets its DC level from a noiseless fixture resistor
 ibias_a vdd ibias_a 19u
-rbias_a ibias_a vss 10meg
+rbias_a vdd ibias_a 10meg
 xbias_a ibias_a vbn_a vbcn_a vbcp_a vbp_a vdd vss bias
 xnet_a vin vcm atest_in x_a out_a atest_out_a off on off on off on off on on off off on vdd vss scnet
 xota_a vcm x_a out_a vbn_a vbcn_a vbcp_a vbp_a vdd vss ota

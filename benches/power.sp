@@ -7,7 +7,7 @@ vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 50
 * the bench bias is drawn from the supply, so its power is counted
 ibias vdd ibias 19u
-rbias ibias vss 10meg
+rbias vdd ibias 10meg
 
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_s clk 50

@@ -6,9 +6,9 @@ vvss vss 0 0
 vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 50
 ibias_dut vdd ibias_dut 19u
-rbias_dut ibias_dut vss 10meg
+rbias_dut vdd ibias_dut 10meg
 ibias_ref vdd ibias_ref 19u
-rbias_ref ibias_ref vss 10meg
+rbias_ref vdd ibias_ref 10meg
 
 vhold hold 0 0
 vtsel tsel 0 0

@@ -7,7 +7,7 @@ E {}
 T {tgate: unit transmission gate} 40 -520 0 0 0.4 0.4 {}
 T {lvt devices: at ss_cold and 1.62 V a standard 1.8 V pair barely conducts at 0.9 V.
 Wider switches are built from repeated units in the top level, never with m on this cell.} 40 -470 0 0 0.2 0.2 {}
-T {3/0.15 lvt: its channel charge nearly cancels the PMOS's on x when p1a falls (output offset within 4.5 mV over the corners); carries the low half of the range} 380 -170 0 0 0.2 0.2 {}
+T {3/0.15 lvt: its channel charge nearly cancels the PMOS's on x when p1a falls; carries the low half of the range} 380 -170 0 0 0.2 0.2 {}
 T {4/0.35 lvt: 0.35 um is the least length; carries mid-rail at ss_cold, where the NMOS is nearly off} 380 -350 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -380 0 1 {name=p1 lab=a}
 C {devices/iopin.sym} 60 -350 0 1 {name=p2 lab=b}

@@ -1,0 +1,113 @@
+OTA loop gain in the amplify and reset networks
+.include ../design/inslew.spice
+
+vsup vdd 0 {vdd}
+vvss vss 0 0
+von on 0 {vdd}
+voff off 0 0
+
+* signal inputs at mid-range through 50 ohm, one set for each network so that they do not couple
+vmid mid 0 0.9
+rcm_a mid vcm_a 50
+rin_a mid vin_a 50
+ratin_a mid atest_in_a 50
+rcm_r mid vcm_r 50
+rin_r mid vin_r 50
+ratin_r mid atest_in_r 50
+
+* amplify network: p2 on, bs to vcm and f to out
+ibias_a vdd ibias_a 19u
+rbias_a vdd ibias_a 10meg
+xbias_a ibias_a vbn_a vbcn_a vbcp_a vbp_a vdd vss bias
+xnet_a vin_a vcm_a atest_in_a x_a out_a atest_out_a off on off on off on off on on off off on vdd vss scnet
+xota_a vcm_a x_a ota_a vbn_a vbcn_a vbcp_a vbp_a vdd vss ota
+xload_a out_a vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+ratout_a atest_out_a vcm_a 1meg
+cw_vbn_a vbn_a vss 20f
+cw_vbcn_a vbcn_a vss 20f
+cw_vbcp_a vbcp_a vss 20f
+cw_vbp_a vbp_a vss 20f
+
+* Test fixture: x floats in amplify, so a 1 GH inductor from out gives it its DC level (unity
+* feedback at DC only, through a level shift that sets out at 0.6, 0.9 or 1.2 V); at the
+* crossover it is some 1e17 ohm and loads nothing.
+vshift_a out_a fix_a dc 0
+lfix_a fix_a x_a 1e9
+
+* reset network: p1a and p1 on, test input selected (p1t on, p1s off)
+* Test fixture: with the bootswitch the bottom plate of Cs floats in AC, so Cs is driven
+* through the test-input gate from the DC source at atest_in, as the stage's test mode does.
+ibias_r vdd ibias_r 19u
+rbias_r vdd ibias_r 10meg
+xbias_r ibias_r vbn_r vbcn_r vbcp_r vbp_r vdd vss bias
+xnet_r vin_r vcm_r atest_in_r x_r out_r atest_out_r on off on off off on on off off on off on vdd vss scnet
+xota_r vcm_r x_r ota_r vbn_r vbcn_r vbcp_r vbp_r vdd vss ota
+xload_r out_r vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+ratout_r atest_out_r vcm_r 1meg
+cw_vbn_r vbn_r vss 20f
+cw_vbcn_r vbcn_r vss 20f
+cw_vbcp_r vbcp_r vss 20f
+cw_vbp_r vbp_r vss 20f
+
+* Loop break at each OTA output (Tian): a series voltage probe and a shunt current probe,
+* each excited in its own run, keep the loading on both sides of the break.
+vt_a out_a ota_a dc 0 ac 1
+it_a 0 out_a dc 0 ac 0
+vt_r out_r ota_r dc 0 ac 1
+it_r 0 out_r dc 0 ac 0
+
+.control
+set num_threads=1
+
+* reset loop, once: it always settles at vcm
+* voltage injection, then current injection
+alter vt_a acmag = 0
+ac dec 50 1k 10g
+let vr = v(out_r)
+let ir = vt_r#branch
+set vplot = $curplot
+alter vt_r acmag = 0
+alter it_r acmag = 1
+ac dec 50 1k 10g
+let t_r = -1 / (1 - 1 / (2 * ({$vplot}.ir * v(out_r) - {$vplot}.vr * vt_r#branch) + {$vplot}.vr + vt_r#branch))
+let tdb_r = db(t_r)
+let tph_r = 180 / pi * cph(t_r)
+meas ac t0_reset_db find tdb_r at=10k
+meas ac fc_reset when tdb_r=0 fall=1
+meas ac ph_reset_c find tph_r when tdb_r=0 fall=1
+let pm_reset = 180 + ph_reset_c
+let fc_reset_mhz = fc_reset / 1e6
+echo "pm_reset_deg = $&pm_reset"
+echo "fc_reset_mhz = $&fc_reset_mhz"
+echo "loop_gain_reset_db = $&t0_reset_db"
+alter it_r acmag = 0
+
+* amplify loop at each output level
+foreach level 0.6 0.9 1.2
+  alter vshift_a dc = $level - 0.9
+  op
+  let vout = v(out_a)
+  echo "out_v = $&vout"
+  alter vt_a acmag = 1
+  alter it_a acmag = 0
+  ac dec 50 1k 10g
+  let va = v(out_a)
+  let ia = vt_a#branch
+  set vplot = $curplot
+  alter vt_a acmag = 0
+  alter it_a acmag = 1
+  ac dec 50 1k 10g
+  let t_a = -1 / (1 - 1 / (2 * ({$vplot}.ia * v(out_a) - {$vplot}.va * vt_a#branch) + {$vplot}.va + vt_a#branch))
+  let tdb_a = db(t_a)
+  let tph_a = 180 / pi * cph(t_a)
+  meas ac t0_db find tdb_a at=10k
+  meas ac fc when tdb_a=0 fall=1
+  meas ac ph_c find tph_a when tdb_a=0 fall=1
+  let pm = 180 + ph_c
+  let fc_mhz = fc / 1e6
+  echo "pm_deg = $&pm"
+  echo "fc_mhz = $&fc_mhz"
+  echo "loop_gain_db = $&t0_db"
+end
+.endc
+.end

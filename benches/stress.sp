@@ -1,0 +1,146 @@
+* stress: bootswitch terminal stress and forward body bias from power-up
+
+* supply ramp, then clocks
+vsup vdd 0 pwl(0 0 10u {vdd})
+vgnd vss 0 0
+.param tstart=10.2u
+
+* phases: p2 in the first half of each period, p1s in the second, 100 ps edges, 2.9 ns gaps
+* Each complement is the supply less its phase (two sources in series), so it rises with the ramp.
+vp2 p2s 0 pulse(0 {vdd} {tstart+1.5n} 100p 100p 47n 100n)
+vp2n p2ns vdd pulse(0 {-vdd} {tstart+1.5n} 100p 100p 47n 100n)
+vp1 p1ss 0 pulse(0 {vdd} {tstart+51.5n} 100p 100p 47n 100n)
+vp1n p1sns vdd pulse(0 {-vdd} {tstart+51.5n} 100p 100p 47n 100n)
+
+* case c: the first three sampling halves go to the test input (bs driven to 0 V), then p1s takes over
+vp1c p1sc_s 0 pulse(0 {vdd} {tstart+351.5n} 100p 100p 47n 100n)
+vp1cn p1snc_s vdd pulse(0 {-vdd} {tstart+351.5n} 100p 100p 47n 100n)
+.param t1={tstart+51.5n} t2={tstart+151.5n} t3={tstart+251.5n} tw=47.1n te=100p
+vp1t p1tc_s 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t1+tw} {vdd} {t1+tw+te} 0
++ {t2} 0 {t2+te} {vdd} {t2+tw} {vdd} {t2+tw+te} 0 {t3} 0 {t3+te} {vdd} {t3+tw} {vdd} {t3+tw+te} 0)
+vp1tn p1tnc_s vdd pwl(0 0 {t1} 0 {t1+te} {-vdd} {t1+tw} {-vdd} {t1+tw+te} 0
++ {t2} 0 {t2+te} {-vdd} {t2+tw} {-vdd} {t2+tw+te} 0 {t3} 0 {t3+te} {-vdd} {t3+tw} {-vdd} {t3+tw+te} 0)
+
+* clock drivers through 50 ohm
+rp2 p2s p2 50
+rp2n p2ns p2_b 50
+rp1a p1ss p1s_a 50
+rp1na p1sns p1sn_a 50
+rp1b p1ss p1s_b 50
+rp1nb p1sns p1sn_b 50
+rp1c p1sc_s p1s_c 50
+rp1nc p1snc_s p1sn_c 50
+rp1t p1tc_s p1t_c 50
+rp1tn p1tnc_s p1tn_c 50
+
+* inputs: a full-range sine, b a DC 1.05 V, c a DC 1.05 V after a test-mode exit
+* The inputs and vcm ramp with the supply, as from a source powered from the same rail.
+vra ra 0 pwl(0 0 10u 0.9)
+vsa sa ra sin(0 0.15 4.84375meg {tstart})
+vsb sb 0 pwl(0 0 10u 1.05)
+vsc sc 0 pwl(0 0 10u 1.05)
+vcm vcms 0 pwl(0 0 10u 0.9)
+vat ats 0 0
+ria sa in_a 50
+rib sb in_b 50
+ric sc in_c 50
+rat ats atest_c 50
+
+* fixture a
+xa in_a bs_a p1s_a p1sn_a vdd vss bootswitch
+xcsa vcmt_a bs_a sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8
+rcta vcms vcmt_a 50
+rcma vcms vcm_a 50
+xva1 bs_a vcm_a p2 p2_b vdd vss tgate
+xva2 bs_a vcm_a p2 p2_b vdd vss tgate
+xva3 bs_a vcm_a p2 p2_b vdd vss tgate
+xva4 bs_a vcm_a p2 p2_b vdd vss tgate
+xva5 bs_a vcm_a p2 p2_b vdd vss tgate
+xva6 bs_a vcm_a p2 p2_b vdd vss tgate
+xva7 bs_a vcm_a p2 p2_b vdd vss tgate
+xva8 bs_a vcm_a p2 p2_b vdd vss tgate
+cwa bs_a vss 25f
+
+* fixture b
+xb in_b bs_b p1s_b p1sn_b vdd vss bootswitch
+xcsb vcmt_b bs_b sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8
+rctb vcms vcmt_b 50
+rcmb vcms vcm_b 50
+xvb1 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb2 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb3 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb4 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb5 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb6 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb7 bs_b vcm_b p2 p2_b vdd vss tgate
+xvb8 bs_b vcm_b p2 p2_b vdd vss tgate
+cwb bs_b vss 25f
+
+* fixture c, with the two-unit test-input gate of the stage
+xc in_c bs_c p1s_c p1sn_c vdd vss bootswitch
+xcsc vcmt_c bs_c sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8
+rctc vcms vcmt_c 50
+rcmc vcms vcm_c 50
+xvc1 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc2 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc3 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc4 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc5 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc6 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc7 bs_c vcm_c p2 p2_b vdd vss tgate
+xvc8 bs_c vcm_c p2 p2_b vdd vss tgate
+xtc1 atest_c bs_c p1t_c p1tn_c vdd vss tgate
+xtc2 atest_c bs_c p1t_c p1tn_c vdd vss tgate
+cwc bs_c vss 25f
+
+.control
+set num_threads=1
+save vdd vss in_a bs_a p1s_a p1sn_a in_b bs_b p1s_b p1sn_b in_c bs_c p1s_c p1sn_c
++ xa.g xa.ct xa.cb xa.x xa.m xa.bm xb.g xb.ct xb.cb xb.x xb.m xb.bm xc.g xc.ct xc.cb xc.x xc.m xc.bm
+tran 20p 11.2u 0 500p
+
+define larger(a, b) (a + b + abs(a - b)) / 2
+let vmax_v = 0
+let vfwd_v = 0
+foreach c a b c
+  let n_in = v(in_{$c})
+  let n_out = v(bs_{$c})
+  let n_ck = v(p1s_{$c})
+  let n_ckb = v(p1sn_{$c})
+  let n_g = v(x{$c}.g)
+  let n_ct = v(x{$c}.ct)
+  let n_cb = v(x{$c}.cb)
+  let n_x = v(x{$c}.x)
+  let n_m = v(x{$c}.m)
+  let n_bm = v(x{$c}.bm)
+  let n_dd = v(vdd)
+  let n_ss = v(vss)
+
+  * terminal pairs of every transistor, and Cb
+  let msw = vecmax(larger(larger(abs(n_g - n_in), abs(n_g - n_out)), larger(larger(abs(n_g - n_bm), abs(n_in - n_out)), larger(abs(n_in - n_bm), abs(n_out - n_bm)))))
+  let mbo = vecmax(larger(larger(abs(n_ckb - n_bm), abs(n_bm - n_ss)), abs(n_ckb - n_ss)))
+  let min = vecmax(larger(larger(abs(n_g - n_in), abs(n_g - n_cb)), abs(n_in - n_cb)))
+  let mcl = vecmax(larger(larger(abs(n_ckb - n_cb), abs(n_cb - n_ss)), abs(n_ckb - n_ss)))
+  let mch = vecmax(larger(larger(abs(n_g - n_ct), abs(n_g - n_dd)), abs(n_ct - n_dd)))
+  let mtg = vecmax(larger(larger(abs(n_x - n_g), abs(n_x - n_ct)), abs(n_g - n_ct)))
+  let mxu = vecmax(larger(larger(abs(n_x - n_g), abs(n_x - n_dd)), abs(n_g - n_dd)))
+  let mgh = vecmax(larger(larger(abs(n_ckb - n_m), abs(n_m - n_dd)), abs(n_ckb - n_dd)))
+  let mxd = vecmax(larger(larger(abs(n_ck - n_x), abs(n_ck - n_cb)), abs(n_x - n_cb)))
+  let mgc = vecmax(larger(larger(abs(n_dd - n_g), abs(n_dd - n_m)), abs(n_g - n_m)))
+  let mgd = vecmax(larger(larger(abs(n_ckb - n_m), abs(n_m - n_ss)), abs(n_ckb - n_ss)))
+  let cb = vecmax(abs(n_ct - n_cb))
+  echo "case {$c} largest terminal difference, V: MSW/MBI $&msw MBO $&mbo MIN $&min MCL $&mcl MCH $&mch MTG $&mtg MXU $&mxu MXD $&mxd MGC $&mgc MGD $&mgd MGH $&mgh CB $&cb"
+  let worst = larger(larger(larger(msw, mbo), larger(min, mcl)), larger(larger(larger(mch, mtg), larger(mxu, mgh)), larger(larger(mxd, mgc), larger(mgd, cb))))
+  let vmax_v = larger(vmax_v, worst)
+
+  * forward bias of every junction: n+ to p-well, p+ to n-well, p-wells to deep n-well, n-well to substrate
+  let fsd = vecmax(larger(larger(larger(n_bm - n_in, n_bm - n_out), larger(n_ss - n_bm, n_cb - n_in)), larger(larger(n_ss - n_cb, n_cb - n_x), larger(n_m - n_g, n_ss - n_m))))
+  let fpw = vecmax(larger(larger(n_dd - n_ct, n_g - n_ct), larger(n_x - n_dd, n_m - n_dd)))
+  let fwell = vecmax(larger(larger(n_bm - n_dd, n_cb - n_dd), larger(n_m - n_dd, n_ss - n_ct)))
+  echo "case {$c} largest forward bias, V: NMOS junctions $&fsd PMOS junctions $&fpw wells $&fwell"
+  let vfwd_v = larger(vfwd_v, larger(larger(fsd, fpw), fwell))
+end
+print vmax_v
+print vfwd_v
+.endc
+.end

@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota: single-ended folded cascode} 40 -1020 0 0 0.4 0.4 {}
+T {lvt NMOS pair on an NMOS tail, PMOS sources and cascodes fold into a wide-swing cascoded NMOS mirror.
+No compensation capacitor: the load on out sets the dominant pole.
+The PMOS sources take a local gate pb at a fifth of the current density of the bias convention's vbp diode:
+at vbp their saturation voltage would be 0.26 V at ss_hot, and out = 1.2 V at 1.62 V would push them into triode.
+vbp is not used inside this cell.} 40 -970 0 0 0.2 0.2 {}
+T {local source reference: 38/1 at 19 uA, the density of M3 and M4} 240 -880 0 0 0.2 0.2 {}
+T {4/1 at vbn: 19 uA into M11} 240 -430 0 0 0.2 0.2 {}
+T {300/1: 143 uA at Vdsat 0.136 V, ss_hot; L = 1 um for output resistance} 540 -880 0 0 0.2 0.2 {}
+T {as M3} 840 -860 0 0 0.2 0.2 {}
+T {120/0.5: 41 uA at Vdsat 0.097 V, ss_hot; the low Vsg leaves M3 0.23 V, which holds the gain at out = 1.2 V} 540 -720 0 0 0.2 0.2 {}
+T {as M5} 840 -710 0 0 0.2 0.2 {}
+T {16/0.5 cascode: Vdsat 0.12 V at ss_hot, leaves out = 0.6 V in saturation} 540 -570 0 0 0.2 0.2 {}
+T {as M7} 840 -560 0 0 0.2 0.2 {}
+T {16/0.5 mirror, gates on d1 (wide swing); small gate area keeps the mirror pole near 700 MHz} 540 -290 0 0 0.2 0.2 {}
+T {60/0.5 lvt near weak inversion: gm 1.66 mS at 102 uA, ss_hot; 0.13 pF of gate on x} 1240 -730 0 0 0.2 0.2 {}
+T {as M1} 1540 -700 0 0 0.2 0.2 {}
+T {42/1 at vbn: 10.5 x 19 uA = 200 uA; Vds 0.24 V at ss_cold} 1390 -380 0 0 0.2 0.2 {}
+T {Estimated wire loads} 1100 -260 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 60 -820 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 60 -790 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 60 -760 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} 60 -730 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} 60 -700 0 0 {name=p5 lab=vbcn}
+C {devices/ipin.sym} 60 -670 0 0 {name=p6 lab=vbcp}
+C {devices/ipin.sym} 60 -640 0 0 {name=p7 lab=vbp}
+C {devices/iopin.sym} 60 -600 0 1 {name=p8 lab=vdd}
+C {devices/iopin.sym} 60 -570 0 1 {name=p9 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=M11 L=1 W=38 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=l1 lab=pb}
+C {devices/lab_pin.sym} 320 -830 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 320 -770 0 1 {name=l3 lab=pb}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l5 lab=vbn}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=l6 lab=pb}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=M3 L=1 W=300 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l9 lab=pb}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=l11 lab=f1}
+C {devices/lab_pin.sym} 620 -800 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -800 0 0 {name=M4 L=1 W=300 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=l13 lab=pb}
+C {devices/lab_pin.sym} 920 -830 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 920 -770 0 1 {name=l15 lab=f2}
+C {devices/lab_pin.sym} 920 -800 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -650 0 0 {name=M5 L=0.5 W=120 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -650 0 0 {name=l17 lab=vbcp}
+C {devices/lab_pin.sym} 620 -680 0 1 {name=l18 lab=f1}
+C {devices/lab_pin.sym} 620 -620 0 1 {name=l19 lab=d1}
+C {devices/lab_pin.sym} 620 -650 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -650 0 0 {name=M6 L=0.5 W=120 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -650 0 0 {name=l21 lab=vbcp}
+C {devices/lab_pin.sym} 920 -680 0 1 {name=l22 lab=f2}
+C {devices/lab_pin.sym} 920 -620 0 1 {name=l23 lab=out}
+C {devices/lab_pin.sym} 920 -650 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=M7 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l25 lab=vbcn}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l26 lab=d1}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l27 lab=n1}
+C {devices/lab_pin.sym} 620 -500 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l29 lab=vbcn}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l30 lab=out}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l31 lab=n2}
+C {devices/lab_pin.sym} 920 -500 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -350 0 0 {name=M9 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -350 0 0 {name=l33 lab=d1}
+C {devices/lab_pin.sym} 620 -380 0 1 {name=l34 lab=n1}
+C {devices/lab_pin.sym} 620 -320 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 620 -350 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=M10 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -350 0 0 {name=l37 lab=d1}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l38 lab=n2}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -650 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -650 0 0 {name=l41 lab=inp}
+C {devices/lab_pin.sym} 1320 -680 0 1 {name=l42 lab=f1}
+C {devices/lab_pin.sym} 1320 -620 0 1 {name=l43 lab=tail}
+C {devices/lab_pin.sym} 1320 -650 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -650 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -650 0 0 {name=l45 lab=inn}
+C {devices/lab_pin.sym} 1620 -680 0 1 {name=l46 lab=f2}
+C {devices/lab_pin.sym} 1620 -620 0 1 {name=l47 lab=tail}
+C {devices/lab_pin.sym} 1620 -650 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -450 0 0 {name=M0 L=1 W=42 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1430 -450 0 0 {name=l49 lab=vbn}
+C {devices/lab_pin.sym} 1470 -480 0 1 {name=l50 lab=tail}
+C {devices/lab_pin.sym} 1470 -420 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1470 -450 0 1 {name=l52 lab=vss}
+C {devices/capa.sym} 1100 -160 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1100 -190 0 0 {name=lw1 lab=f1}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=lw2 lab=vss}
+C {devices/capa.sym} 1200 -160 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1200 -190 0 0 {name=lw3 lab=f2}
+C {devices/lab_pin.sym} 1200 -130 0 0 {name=lw4 lab=vss}
+C {devices/capa.sym} 1300 -160 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1300 -190 0 0 {name=lw5 lab=tail}
+C {devices/lab_pin.sym} 1300 -130 0 0 {name=lw6 lab=vss}
+C {devices/capa.sym} 1400 -160 0 0 {name=CW4 m=1 value=8f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -190 0 0 {name=lw7 lab=d1}
+C {devices/lab_pin.sym} 1400 -130 0 0 {name=lw8 lab=vss}
+C {devices/capa.sym} 1500 -160 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1500 -190 0 0 {name=lw9 lab=n1}
+C {devices/lab_pin.sym} 1500 -130 0 0 {name=lw10 lab=vss}
+C {devices/capa.sym} 1600 -160 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1600 -190 0 0 {name=lw11 lab=n2}
+C {devices/lab_pin.sym} 1600 -130 0 0 {name=lw12 lab=vss}
+C {devices/capa.sym} 1700 -160 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 -190 0 0 {name=lw13 lab=pb}
+C {devices/lab_pin.sym} 1700 -130 0 0 {name=lw14 lab=vss}
+C {devices/capa.sym} 1800 -160 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1800 -190 0 0 {name=lw15 lab=out}
+C {devices/lab_pin.sym} 1800 -130 0 0 {name=lw16 lab=vss}
