@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vvss vss 0 0
 vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 50
-vin_src vin_s 0 0.9
+vin_src vin_s 0 dc 0.9 ac 1
 rin vin_s vin 50
 vatin_src atest_in_s 0 0.9
 ratin atest_in_s atest_in 50
@@ -33,13 +33,13 @@ rfix_a x_a out_a 1e12 noisy=0
 
 .control
 * frozen on x when p1a falls: the charge error (Cs + Cf) dvx lands on Cf, so 3 dvx at out, 1.5 dvx at the input
-noise v(x_s) vcm_src dec 20 1k 10g
+noise v(x_s) vin_src dec 20 1k 10g
 
 * frozen on Cs's bottom plate: Cs dvbs lands on Cf, so dvbs at the input
-noise v(xnet_s.bs) vcm_src dec 20 1k 10g
+noise v(xnet_s.bs) vin_src dec 20 1k 10g
 
 * amplify-phase noise at out, read by the next stage, over the gain of 2
-noise v(out_a) vcm_src dec 20 1k 10g
+noise v(out_a) vin_src dec 20 1k 10g
 
 * onoise_total is the rms voltage over the band
 echo "estimate: .noise of each phase, summed in power; ngspice has no periodic noise analysis"

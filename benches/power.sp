@@ -28,6 +28,6 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .tran 0.2n 1.3u
 
 * ten periods after three of warm-up
-.meas tran supply_ua avg i(vsup) from=300n to=1.3u
-.meas tran power_mw param='-supply_ua * vdd * 1000'
+.meas tran supply_a avg i(vsup) from=300n to=1.3u
+.meas tran power_mw param='-supply_a * vdd * 1000'
 .end

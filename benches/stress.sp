@@ -96,10 +96,14 @@ cwc bs_c vss 25f
 .control
 set num_threads=1
 save vdd vss in_a bs_a p1s_a p1sn_a in_b bs_b p1s_b p1sn_b in_c bs_c p1s_c p1sn_c
-+ xa.g xa.ct xa.cb xa.x xa.m xa.bm xb.g xb.ct xb.cb xb.x xb.m xb.bm xc.g xc.ct xc.cb xc.x xc.m xc.bm
++ xa.g xa.ct xa.cb xa.x xa.m xa.bm xa.ckd_b xb.g xb.ct xb.cb xb.x xb.m xb.bm xb.ckd_b
++ xc.g xc.ct xc.cb xc.x xc.m xc.bm xc.ckd_b
 tran 20p 11.2u 0 500p
 
-define larger(a, b) (a + b + abs(a - b)) / 2
+* largest difference between any two terminals of a device (gate, drain, source, body)
+define larger(p, q) (p + q + abs(p - q)) / 2
+define spread3(p, q, r) larger(larger(abs(p - q), abs(p - r)), abs(q - r))
+define spread4(p, q, r, s) larger(spread3(p, q, r), larger(larger(abs(p - s), abs(q - s)), abs(r - s)))
 let vmax_v = 0
 let vfwd_v = 0
 foreach c a b c
@@ -113,32 +117,38 @@ foreach c a b c
   let n_x = v(x{$c}.x)
   let n_m = v(x{$c}.m)
   let n_bm = v(x{$c}.bm)
+  let n_dly = v(x{$c}.ckd_b)
   let n_dd = v(vdd)
   let n_ss = v(vss)
 
-  * terminal pairs of every transistor, and Cb
-  let msw = vecmax(larger(larger(abs(n_g - n_in), abs(n_g - n_out)), larger(larger(abs(n_g - n_bm), abs(n_in - n_out)), larger(abs(n_in - n_bm), abs(n_out - n_bm)))))
-  let mbo = vecmax(larger(larger(abs(n_ckb - n_bm), abs(n_bm - n_ss)), abs(n_ckb - n_ss)))
-  let min = vecmax(larger(larger(abs(n_g - n_in), abs(n_g - n_cb)), abs(n_in - n_cb)))
-  let mcl = vecmax(larger(larger(abs(n_ckb - n_cb), abs(n_cb - n_ss)), abs(n_ckb - n_ss)))
-  let mch = vecmax(larger(larger(abs(n_g - n_ct), abs(n_g - n_dd)), abs(n_ct - n_dd)))
-  let mtg = vecmax(larger(larger(abs(n_x - n_g), abs(n_x - n_ct)), abs(n_g - n_ct)))
-  let mxu = vecmax(larger(larger(abs(n_x - n_g), abs(n_x - n_dd)), abs(n_g - n_dd)))
-  let mgh = vecmax(larger(larger(abs(n_ckb - n_m), abs(n_m - n_dd)), abs(n_ckb - n_dd)))
-  let mxd = vecmax(larger(larger(abs(n_ck - n_x), abs(n_ck - n_cb)), abs(n_x - n_cb)))
-  let mgc = vecmax(larger(larger(abs(n_dd - n_g), abs(n_dd - n_m)), abs(n_g - n_m)))
-  let mgd = vecmax(larger(larger(abs(n_ckb - n_m), abs(n_m - n_ss)), abs(n_ckb - n_ss)))
+  * every transistor with its body, and Cb
+  let msw = vecmax(spread4(n_in, n_g, n_out, n_bm))
+  let mbi = vecmax(spread3(n_in, n_g, n_bm))
+  let mbo = vecmax(spread3(n_bm, n_ckb, n_ss))
+  let min = vecmax(spread3(n_in, n_g, n_cb))
+  let mcl = vecmax(spread3(n_cb, n_dly, n_ss))
+  let mch = vecmax(spread3(n_ct, n_g, n_dd))
+  let mtg = vecmax(spread3(n_g, n_x, n_ct))
+  let mxu = vecmax(spread3(n_x, n_g, n_dd))
+  let mxd = vecmax(spread3(n_x, n_ck, n_cb))
+  let mgc = vecmax(spread3(n_g, n_dd, n_m))
+  let mgd = vecmax(spread3(n_m, n_ckb, n_ss))
+  let mgh = vecmax(spread3(n_m, n_ckb, n_dd))
+  let mdl = larger(vecmax(spread3(n_dly, n_ck, n_dd)), vecmax(spread3(n_dly, n_ck, n_ss)))
   let cb = vecmax(abs(n_ct - n_cb))
-  echo "case {$c} largest terminal difference, V: MSW/MBI $&msw MBO $&mbo MIN $&min MCL $&mcl MCH $&mch MTG $&mtg MXU $&mxu MXD $&mxd MGC $&mgc MGD $&mgd MGH $&mgh CB $&cb"
-  let worst = larger(larger(larger(msw, mbo), larger(min, mcl)), larger(larger(larger(mch, mtg), larger(mxu, mgh)), larger(larger(mxd, mgc), larger(mgd, cb))))
+  echo "case {$c} largest terminal difference, V: MSW $&msw MBI $&mbi MBO $&mbo MIN $&min MCL $&mcl MCH $&mch MTG $&mtg MXU $&mxu MXD $&mxd MGC $&mgc MGD $&mgd MGH $&mgh MDP/MDN $&mdl CB $&cb"
+  let worst = larger(larger(larger(larger(msw, mbi), larger(mbo, min)), larger(larger(mcl, mch), larger(mtg, mxu))), larger(larger(mxd, mgc), larger(larger(mgd, mgh), larger(mdl, cb))))
   let vmax_v = larger(vmax_v, worst)
 
-  * forward bias of every junction: n+ to p-well, p+ to n-well, p-wells to deep n-well, n-well to substrate
-  let fsd = vecmax(larger(larger(larger(n_bm - n_in, n_bm - n_out), larger(n_ss - n_bm, n_cb - n_in)), larger(larger(n_ss - n_cb, n_cb - n_x), larger(n_m - n_g, n_ss - n_m))))
-  let fpw = vecmax(larger(larger(n_dd - n_ct, n_g - n_ct), larger(n_x - n_dd, n_m - n_dd)))
+  * forward bias of every junction: n+ to p-well or substrate, p+ to n-well, p-wells to deep n-well, n-well to substrate
+  let fsw = vecmax(larger(larger(n_bm - n_in, n_bm - n_out), larger(n_ss - n_bm, n_cb - n_in)))
+  let fcl = vecmax(larger(larger(n_ss - n_cb, n_cb - n_x), n_m - n_g))
+  let fgd = vecmax(larger(n_ss - n_m, n_ss - n_dly))
+  let fnmos = larger(larger(fsw, fcl), fgd)
+  let fpmos = vecmax(larger(larger(larger(n_dd - n_ct, n_g - n_ct), n_x - n_dd), larger(n_m - n_dd, n_dly - n_dd)))
   let fwell = vecmax(larger(larger(n_bm - n_dd, n_cb - n_dd), larger(n_m - n_dd, n_ss - n_ct)))
-  echo "case {$c} largest forward bias, V: NMOS junctions $&fsd PMOS junctions $&fpw wells $&fwell"
-  let vfwd_v = larger(vfwd_v, larger(larger(fsd, fpw), fwell))
+  echo "case {$c} largest forward bias, V: NMOS junctions $&fnmos PMOS junctions $&fpmos wells $&fwell"
+  let vfwd_v = larger(vfwd_v, larger(larger(fnmos, fpmos), fwell))
 end
 print vmax_v
 print vfwd_v
