@@ -93,11 +93,43 @@ xtc1 atest_c bs_c p1t_c p1tn_c vdd vss tgate
 xtc2 atest_c bs_c p1t_c p1tn_c vdd vss tgate
 cwc bs_c vss 25f
 
+* case d: the clock generator drives the switch, and the bias arrives while clk rests in its p1 half
+* No p2 has parked bs yet, so the generator must keep p1s low until one complete p2 has run.
+vsd sd 0 pwl(0 0 10u 1.05)
+rid sd in_d 50
+vclkd clkd_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tstart+250n} {vdd} {tstart+251n} 0 {tstart+300n} 0 {tstart+301n} {vdd}
++ {tstart+350n} {vdd} {tstart+351n} 0 {tstart+400n} 0 {tstart+401n} {vdd} {tstart+450n} {vdd} {tstart+451n} 0)
+rclkd clkd_s clk_d 50
+ibias_d vdd ibias_d pwl(0 0 {tstart+100n} 0 {tstart+101n} 19u)
+rbias_d vdd ibias_d 10meg
+xbias_d ibias_d vbn_d vbcn_d vbcp_d vbp_d vdd vss bias
+xclk_d clk_d vss vss vbn_d vbp_d p1a_d p1a_b_d p1_d p1_b_d p1s_d p1sn_d p1t_d p1t_b_d p2_d p2_b_d vdd vss clkgen
+cw_p1a_d p1a_d vss 60f
+cw_p1a_b_d p1a_b_d vss 100f
+cw_p1_d p1_d vss 40f
+cw_p1_b_d p1_b_d vss 60f
+cw_p1t_d p1t_d vss 40f
+cw_p1t_b_d p1t_b_d vss 60f
+xd in_d bs_d p1s_d p1sn_d vdd vss bootswitch
+xcsd vcmt_d bs_d sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8
+rctd vcms vcmt_d 50
+rcmd vcms vcm_d 50
+xvd1 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd2 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd3 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd4 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd5 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd6 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd7 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+xvd8 bs_d vcm_d p2_d p2_b_d vdd vss tgate
+cwd bs_d vss 25f
+
 .control
 set num_threads=1
 save vdd vss in_a bs_a p1s_a p1sn_a in_b bs_b p1s_b p1sn_b in_c bs_c p1s_c p1sn_c
 + xa.g xa.ct xa.cb xa.x xa.m xa.bm xa.ckd_b xb.g xb.ct xb.cb xb.x xb.m xb.bm xb.ckd_b
 + xc.g xc.ct xc.cb xc.x xc.m xc.bm xc.ckd_b
++ in_d bs_d p1s_d p1sn_d xd.g xd.ct xd.cb xd.x xd.m xd.bm xd.ckd_b
 tran 20p 11.2u 0 500p
 
 * largest difference between any two terminals of a device (gate, drain, source, body)
@@ -106,7 +138,7 @@ define spread3(p, q, r) larger(larger(abs(p - q), abs(p - r)), abs(q - r))
 define spread4(p, q, r, s) larger(spread3(p, q, r), larger(larger(abs(p - s), abs(q - s)), abs(r - s)))
 let vmax_v = 0
 let vfwd_v = 0
-foreach c a b c
+foreach c a b c d
   let n_in = v(in_{$c})
   let n_out = v(bs_{$c})
   let n_ck = v(p1s_{$c})
