@@ -9,7 +9,7 @@ rcm vcm_s vcm 50
 vin_src vin_s 0 0.9
 rin vin_s vin 50
 ibias vdd ibias 19u
-rbias ibias vss 10meg
+rbias vdd ibias 10meg
 
 * clock starts in its p2 half, so the operating point is a settled p2
 vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -35,7 +35,7 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * power-up with the bias absent, then the bias returns in a p1 half
 vsup_p vdd_p 0 pwl(0 0 200n {vdd})
 ibias_p vdd_p ibias_p pwl(0 0 760n 0 770n 19u)
-rbias_p ibias_p vss 10meg
+rbias_p vdd_p ibias_p 10meg
 vcm_pu vcm_pus 0 pwl(0 0 200n 0.9)
 rcm_p vcm_pus vcm_p 50
 rin_p vcm_pus vin_p 50
