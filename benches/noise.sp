@@ -22,6 +22,13 @@ xnet_s vin vcm atest_in x_s out_s atest_out_s on off on off off on on off off on
 xota_s vcm x_s out_s vbn_s vbcn_s vbcp_s vbp_s vdd vss ota
 xload_s out_s vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
+* Readout of the sampled charge, input-referred: when p1a falls, x is frozen with the charge
+* (Cs + Cf) vx - Cs vbs, which reaches the output over Cf, so vin sees 1.5 vx - vbs. The two node
+* noises are correlated through Cs, so they are combined before integration by two noiseless
+* controlled sources in series, a measurement fixture outside the stage.
+eq_x q_s q_m x_s 0 1.5
+eq_bs q_m 0 xnet_s.bs 0 -1
+
 * amplify: bs to vcm, f to out; x gets its DC level from a noiseless fixture resistor
 ibias_a vdd ibias_a 19u
 rbias_a vdd ibias_a 10meg
@@ -32,21 +39,17 @@ xload_a out_a vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 rfix_a x_a out_a 1e12 noisy=0
 
 .control
-* frozen on x when p1a falls: the charge error (Cs + Cf) dvx lands on Cf, so 3 dvx at out, 1.5 dvx at the input
-noise v(x_s) vin_src dec 20 1k 10g
-
-* frozen on Cs's bottom plate: Cs dvbs lands on Cf, so dvbs at the input
-noise v(xnet_s.bs) vin_src dec 20 1k 10g
+* sampled noise: the combination frozen at the fall of p1a
+noise v(q_s) vin_src dec 20 1k 10g
 
 * amplify-phase noise at out, read by the next stage, over the gain of 2
 noise v(out_a) vin_src dec 20 1k 10g
 
 * onoise_total is the rms voltage over the band
 echo "estimate: .noise of each phase, summed in power; ngspice has no periodic noise analysis"
-let noise_x_uv = noise2.onoise_total * 1.5e6
-let noise_bs_uv = noise4.onoise_total * 1e6
-let noise_amp_uv = noise6.onoise_total / 2 * 1e6
-let vin_rms_uv = sqrt(noise_x_uv^2 + noise_bs_uv^2 + noise_amp_uv^2)
-print noise_x_uv noise_bs_uv noise_amp_uv vin_rms_uv
+let noise_sample_uv = noise2.onoise_total * 1e6
+let noise_amp_uv = noise4.onoise_total / 2 * 1e6
+let vin_rms_uv = sqrt(noise_sample_uv^2 + noise_amp_uv^2)
+print noise_sample_uv noise_amp_uv vin_rms_uv
 .endc
 .end
