@@ -7,7 +7,8 @@ von on 0 {vdd}
 voff off 0 0
 
 * signal inputs at mid-range through 50 ohm, one set for each network so that they do not couple
-vmid mid 0 0.9
+* a 10 mV step at 20 ns, used only by the transient that cross-checks the margins
+vmid mid 0 dc 0.9 pwl(0 0.9 20n 0.9 20.2n 0.91)
 rcm_a mid vcm_a 50
 rin_a mid vin_a 50
 ratin_a mid atest_in_a 50
@@ -28,11 +29,13 @@ cw_vbcn_a vbcn_a vss 20f
 cw_vbcp_a vbcp_a vss 20f
 cw_vbp_a vbp_a vss 20f
 
-* Test fixture: x floats in amplify, so a 1 GH inductor from out gives it its DC level (unity
-* feedback at DC only, through a level shift that sets out at 0.6, 0.9 or 1.2 V); at the
-* crossover it is some 1e17 ohm and loads nothing.
+* Test fixture: x floats in amplify, so a 1 Gohm resistor from out gives it its DC level (unity
+* feedback at DC only, through a level shift that sets out at 0.6, 0.9 or 1.2 V); with Cf in
+* parallel its corner is 160 Hz, far below the crossover and outside a 200 ns step.
+* An inductor here stopped the transient with "timestep too small" at ff_cold, and 1 Tohm let
+* the leakage at x pull the level off by tenths of a volt.
 vshift_a out_a fix_a dc 0
-lfix_a fix_a x_a 1e9
+rfix_a fix_a x_a 1e9
 
 * reset network: p1a and p1 on, test input selected (p1t on, p1s off)
 * Test fixture: with the bootswitch the bottom plate of Cs floats in AC, so Cs is driven
@@ -109,5 +112,22 @@ foreach level 0.6 0.9 1.2
   echo "fc_mhz = $&fc_mhz"
   echo "loop_gain_db = $&t0_db"
 end
+
+* step response of both networks, amplify at out = 0.9 V; x is the reset loop's settled node
+* (out itself carries the drop across the x-to-out gate while Cs and Cf charge)
+alter vt_a acmag = 0
+alter it_a acmag = 0
+alter vshift_a dc = 0
+tran 20p 220n
+meas tran a_start find v(out_a) at=19n
+meas tran a_end find v(out_a) at=220n
+meas tran a_peak max v(out_a) from=20n to=220n
+meas tran r_start find v(x_r) at=19n
+meas tran r_end find v(x_r) at=220n
+meas tran r_peak max v(x_r) from=20n to=220n
+let step_overshoot_pct = (a_peak - a_end) / (a_end - a_start) * 100
+let step_overshoot_reset_pct = (r_peak - r_end) / (r_end - r_start) * 100
+echo "step_overshoot_pct = $&step_overshoot_pct"
+echo "step_overshoot_reset_pct = $&step_overshoot_reset_pct"
 .endc
 .end
