@@ -110,6 +110,9 @@ cw_p1_d p1_d vss 40f
 cw_p1_b_d p1_b_d vss 60f
 cw_p1t_d p1t_d vss 40f
 cw_p1t_b_d p1t_b_d vss 60f
+* the wire loads of p1s and p1s_b in the stage (scnet), so the generator drives the load it has there
+cw_p1s_d p1s_d vss 10f
+cw_p1sn_d p1sn_d vss 10f
 xd in_d bs_d p1s_d p1sn_d vdd vss bootswitch
 xcsd vcmt_d bs_d sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8
 rctd vcms vcmt_d 50
@@ -156,7 +159,7 @@ foreach c a b c d
   * every transistor with its body, and Cb
   let msw = vecmax(spread4(n_in, n_g, n_out, n_bm))
   let mbi = vecmax(spread3(n_in, n_g, n_bm))
-  let mbo = vecmax(spread3(n_bm, n_ckb, n_ss))
+  let mbo = vecmax(spread3(n_bm, n_dly, n_ss))
   let min = vecmax(spread3(n_in, n_g, n_cb))
   let mcl = vecmax(spread3(n_cb, n_dly, n_ss))
   let mch = vecmax(spread3(n_ct, n_g, n_dd))
@@ -168,8 +171,9 @@ foreach c a b c d
   let mgh = vecmax(spread3(n_m, n_ckb, n_dd))
   let mdl = larger(vecmax(spread3(n_dly, n_ck, n_dd)), vecmax(spread3(n_dly, n_ck, n_ss)))
   let cb = vecmax(abs(n_ct - n_cb))
-  echo "case {$c} largest terminal difference, V: MSW $&msw MBI $&mbi MBO $&mbo MIN $&min MCL $&mcl MCH $&mch MTG $&mtg MXU $&mxu MXD $&mxd MGC $&mgc MGD $&mgd MGH $&mgh MDP/MDN $&mdl CB $&cb"
-  let worst = larger(larger(larger(larger(msw, mbi), larger(mbo, min)), larger(larger(mcl, mch), larger(mtg, mxu))), larger(larger(mxd, mgc), larger(larger(mgd, mgh), larger(mdl, cb))))
+  let cm = larger(vecmax(abs(n_m - n_ss)), larger(vecmax(abs(n_bm - n_ss)), vecmax(abs(n_dly - n_ss))))
+  echo "case {$c} largest terminal difference, V: MSW $&msw MBI $&mbi MBO $&mbo MIN $&min MCL $&mcl MCH $&mch MTG $&mtg MXU $&mxu MXD $&mxd MGC $&mgc MGD $&mgd MGH $&mgh MDP/MDN $&mdl CB $&cb CM/CBM/CD $&cm"
+  let worst = larger(larger(larger(larger(msw, mbi), larger(mbo, min)), larger(larger(mcl, mch), larger(mtg, mxu))), larger(larger(mxd, mgc), larger(larger(mgd, mgh), larger(mdl, larger(cb, cm)))))
   let vmax_v = larger(vmax_v, worst)
 
   * forward bias of every junction: n+ to p-well or substrate, p+ to n-well, p-wells to deep n-well, n-well to substrate

@@ -8,8 +8,12 @@ T {bootswitch: bootstrapped NMOS input switch} 40 -1100 0 0 0.4 0.4 {}
 T {While ck is low, Cb is charged to vdd (MCH, MCL) and the gate g is held at vss through the cascode MGC.
 While ck is high, Cb sits between in (through MIN) and g (through MTG): g = in + k vdd, k = Cb / (Cb + Cpar).
 Every NMOS that meets g or ct sits in its own isolated p-well over deep n-well at vdd.
-MCL is driven by ckd_b, ck inverted and delayed inside the cell (MDP, MDN, CD): at turn-off g's pull-down
-acts first and MCL follows; at turn-on MCL holds cb at vss while ct shares its charge with g, so cb does not dip below vss.
+MCL and MBO are driven by ckd_b, ck inverted and delayed inside the cell (MDP, MDN, CD): at turn-off g's pull-down
+acts first, then MCL pulls cb and MBO pulls the main switch's body to vss; at turn-on MCL holds cb at vss while ct shares
+its charge with g, so cb does not dip below vss, and MBO holds the body until g is up.
+Margin (stress within 2.0 V at 1.98 V): the edges' kicks are kept inside the rails by slow, narrow drivers of x (MXD)
+and g (MTG) at turn-on, by hold capacitors on m and bm, and by a large CD on ckd_b. Forward bias within 0.3 V: a strong
+MCH refills Cb while ckd_b rises slowly, and MDP, MGD, MXU are lvt so that ckd_b, g and x follow the supply ramp early.
 The well junctions are capacitors here. The kit diode models (pw2dn, pd2nw) take area in um2 (cj, js are per um2),
 but their rs = 900e-12 is divided by that area: about 3e-11 ohm at these sizes, and every transient with them stops on
 a too-small time step during the supply ramp (a copy with rs = 0 runs). The stress bench reads every junction's
@@ -32,70 +36,70 @@ C {devices/lab_pin.sym} 740 -730 0 1 {name=l6 lab=in}
 C {devices/lab_pin.sym} 740 -670 0 1 {name=l7 lab=bm}
 C {devices/lab_pin.sym} 740 -700 0 1 {name=l8 lab=bm}
 T {body to in while on; small, it only carries the well charge} 780 -725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -700 0 0 {name=MBO L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -700 0 0 {name=l9 lab=ck_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -700 0 0 {name=MBO L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -700 0 0 {name=l9 lab=ckd_b}
 C {devices/lab_pin.sym} 1160 -730 0 1 {name=l10 lab=bm}
 C {devices/lab_pin.sym} 1160 -670 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1160 -700 0 1 {name=l12 lab=vss}
-T {body to vss while off; substrate body, bm never exceeds in} 1200 -725 0 0 0.2 0.2 {}
+T {body to vss while off, on the delayed ckd_b so that the body leaves in only after g is down (the in-to-vss path through MBI is gone); 1.5 um holds bm at vss when bs is pulled to 0 V by the test gate; substrate body, bm never exceeds in} 1200 -725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -450 0 0 {name=MIN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -450 0 0 {name=l13 lab=g}
 C {devices/lab_pin.sym} 320 -480 0 1 {name=l14 lab=in}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l15 lab=cb}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l16 lab=cb}
 T {4/0.15 lvt: in to the bottom plate; lifts Cb within a few hundred ps} 360 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -450 0 0 {name=MCL L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -450 0 0 {name=MCL L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -450 0 0 {name=l17 lab=ckd_b}
 C {devices/lab_pin.sym} 740 -480 0 1 {name=l18 lab=cb}
 C {devices/lab_pin.sym} 740 -420 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 740 -450 0 1 {name=l20 lab=vss}
-T {4/0.15 on the delayed ckd_b: pulls cb to vss only after g's pull-down has started; at turn-on holds cb near vss (dip under 60 mV at ff) until MIN takes over} 780 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MCH L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {8/0.15 on the delayed ckd_b: pulls cb to vss only after g's pull-down has started; at turn-on holds cb within 20 mV of vss while x and ct dump their charge into it, until MIN takes over} 780 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MCH L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l21 lab=g}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=ct}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 lab=ct}
-T {charges Cb while off; its n-well rides on ct; lvt so that it conducts early in the supply ramp, ahead of its p+ to n-well junction} 360 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MTG L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {charges Cb while off; its n-well rides on ct; lvt so that it conducts early in the supply ramp; 4 um refills Cb while cb falls at turn-off, so vdd stays within 0.3 V of ct} 360 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MTG L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l25 lab=x}
 C {devices/lab_pin.sym} 740 -230 0 1 {name=l26 lab=ct}
 C {devices/lab_pin.sym} 740 -170 0 1 {name=l27 lab=g}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l28 lab=ct}
-T {ct to g while on} 780 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -200 0 0 {name=MXU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ct to g while on; 1 um lifts g over some 0.3 ns, so the charge sharing does not pull cb below vss through MCL} 780 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -200 0 0 {name=MXU L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l29 lab=g}
 C {devices/lab_pin.sym} 1160 -230 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=l31 lab=x}
 C {devices/lab_pin.sym} 1160 -200 0 1 {name=l32 lab=vdd}
-T {holds x at vdd while off (ct = vdd then); from vdd, not ct, so x never carries the boost at turn-off; weak, MXD overcomes it} 1200 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MXD L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {holds x at vdd while off (ct = vdd then); from vdd, not ct, so x never carries the boost at turn-off; gate on g, so MTG stays on until g is down and ct follows g; lvt so that x follows the supply ramp; weak, MXD overcomes it} 1200 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MXD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -200 0 0 {name=l33 lab=ck}
 C {devices/lab_pin.sym} 1580 -230 0 1 {name=l34 lab=x}
 C {devices/lab_pin.sym} 1580 -170 0 1 {name=l35 lab=cb}
 C {devices/lab_pin.sym} 1580 -200 0 1 {name=l36 lab=cb}
-T {pulls x to the bottom plate at turn-on; body on cb, in the well of MIN} 1620 -225 0 0 0.2 0.2 {}
+T {pulls x to the bottom plate at turn-on; body on cb, in the well of MIN; minimum width: small gate kick on x and a slow x, so MTG opens gently} 1620 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -450 0 0 {name=MGC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -450 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1160 -480 0 1 {name=l38 lab=g}
 C {devices/lab_pin.sym} 1160 -420 0 1 {name=l39 lab=m}
 C {devices/lab_pin.sym} 1160 -450 0 1 {name=l40 lab=m}
 T {cascode: keeps the boosted g off MGD} 1200 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -450 0 0 {name=MGD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -450 0 0 {name=MGD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -450 0 0 {name=l41 lab=ck_b}
 C {devices/lab_pin.sym} 1580 -480 0 1 {name=l42 lab=m}
 C {devices/lab_pin.sym} 1580 -420 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1580 -450 0 1 {name=l44 lab=vss}
-T {pulls g to vss while off} 1620 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -450 0 0 {name=MGH L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pulls g to vss while off; lvt so that g is held low early in the supply ramp and MCH can follow it} 1620 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -450 0 0 {name=MGH L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -450 0 0 {name=l45 lab=ck_b}
 C {devices/lab_pin.sym} 2000 -480 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2000 -420 0 1 {name=l47 lab=m}
 C {devices/lab_pin.sym} 2000 -450 0 1 {name=l48 lab=vdd}
-T {holds m at vdd while on: MGC is then fully off and m never floats} 2040 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -700 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {holds m at vdd while on: MGC is then fully off and m never floats; 1 um pulls m up fast at turn-on, against the dip that ck_b's edge puts on m and g} 2040 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -700 0 0 {name=CB model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -730 0 0 {name=l49 lab=ct}
 C {devices/lab_pin.sym} 1560 -670 0 0 {name=l50 lab=cb}
-T {14 x 14 um: 0.40 pF at typical; sets k with Cpar; top plate (c0) on ct, the low-parasitic side} 1620 -725 0 0 0.2 0.2 {}
+T {13.4 x 13.4 um: 0.37 pF at typical; sets k with Cpar (about 50 fF): k = 0.894 at ss_cold and in = 0.75 V (the highest), under 0.9 with the cap corner; top plate (c0) on ct, the low-parasitic side} 1620 -725 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 60 0 0 {name=CJBM m=1 value=20f footprint=1206 device="well junction estimate"}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l51 lab=bm}
 C {devices/lab_pin.sym} 300 90 0 0 {name=l52 lab=vdd}
@@ -108,10 +112,10 @@ C {devices/capa.sym} 1140 60 0 0 {name=CJGM m=1 value=8f footprint=1206 device="
 C {devices/lab_pin.sym} 1140 30 0 0 {name=l55 lab=m}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l56 lab=vdd}
 T {well junction, estimate: p-well of MGC to deep n-well, 9 um2, 12 um} 1200 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 60 0 0 {name=CJNW m=1 value=8f footprint=1206 device="well junction estimate"}
+C {devices/capa.sym} 1560 60 0 0 {name=CJNW m=1 value=10f footprint=1206 device="well junction estimate"}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l57 lab=ct}
 C {devices/lab_pin.sym} 1560 90 0 0 {name=l58 lab=vss}
-T {well junction, estimate: n-well of MCH and MTG to substrate, 16 um2, 16 um} 1620 35 0 0 0.2 0.2 {}
+T {well junction, estimate: n-well of MCH (4 um) and MTG to substrate, 20 um2, 18 um} 1620 35 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 300 0 0 {name=CWG m=1 value=6f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l59 lab=g}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l60 lab=vss}
@@ -128,23 +132,31 @@ C {devices/capa.sym} 1560 300 0 0 {name=CWX m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 1560 270 0 0 {name=l65 lab=x}
 C {devices/lab_pin.sym} 1560 330 0 0 {name=l66 lab=vss}
 T {wire load, estimate: x} 1620 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -200 0 0 {name=MDP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -200 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -200 0 0 {name=l67 lab=ck}
 C {devices/lab_pin.sym} 2000 -230 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 2000 -170 0 1 {name=l69 lab=ckd_b}
 C {devices/lab_pin.sym} 2000 -200 0 1 {name=l70 lab=vdd}
-T {delay inverter, ck to ckd_b: minimum PMOS into CD, ckd_b rises some 0.3 to 0.6 ns after ck falls, so MCL acts after g's pull-down} 2040 -225 0 0 0.2 0.2 {}
+T {delay inverter, ck to ckd_b: weak PMOS into CD, ckd_b rises over about 1 ns after ck falls, so MCL acts after g's pull-down and pulls cb down slowly enough for MCH; lvt so that ckd_b, and with it MCL, follows the supply ramp early} 2040 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 60 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 60 0 0 {name=l71 lab=ck}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l72 lab=ckd_b}
 C {devices/lab_pin.sym} 2000 90 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 2000 60 0 1 {name=l74 lab=vss}
 T {L=0.5: ckd_b falls some 0.15 ns after ck rises, so MCL still holds cb while MTG connects ct to g} 2040 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 300 0 0 {name=CD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 300 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l75 lab=ckd_b}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l76 lab=vss}
-T {3 x 3 um, 20 fF: sets the delay with MDP and MDN, and keeps the Miller kick of ck's edges on ckd_b small} 2040 275 0 0 0.2 0.2 {}
+T {5 x 5 um, 53 fF: sets the delay with MDP and MDN, and keeps the kick of ck's edges on ckd_b within 20 mV of the rails} 2040 275 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2400 300 0 0 {name=CWD m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l77 lab=ckd_b}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l78 lab=vss}
 T {wire load, estimate: ckd_b} 2460 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 60 0 0 {name=CM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l79 lab=m}
+C {devices/lab_pin.sym} 2820 90 0 0 {name=l80 lab=vss}
+T {4 x 4 um, 35 fF: holds m, so ck_b's edges through MGD and MGH move m and g by under 20 mV} 2880 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 300 0 0 {name=CBM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 270 0 0 {name=l81 lab=bm}
+C {devices/lab_pin.sym} 2820 330 0 0 {name=l82 lab=vss}
+T {4 x 4 um, 35 fF: holds bm against bs's steps (test gate) and slows its fall to vss at turn-off, which kicks g below vss through MSW} 2880 275 0 0 0.2 0.2 {}
