@@ -24,7 +24,7 @@ vcm at 0.9 V. The stage runs from 1.62 to 1.98 V over -40 to 85 C.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/inslew.toml` at commit 8151643, on the schematic netlists
+Every figure below was made by `signoff run signoff/inslew.toml` at commit 9eb35a6, on the schematic netlists
 (xschem, with estimated wire loads and junction areas; no block is drawn yet). The worst value over the five
 corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C) is given, with its corner, and the mismatch
 rows are ten fixed-seed samples at tt. The limits are the specification's.
@@ -33,25 +33,25 @@ rows are ten fixed-seed samples at tt. The limits are the specification's.
 |---|---|---|---|---|
 | gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9981 | tt | met |
 | closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9976 | ss_hot | met |
-| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9971 | tt, sample 8 | met |
-| worst output sample error, offset included (`function`) | at most 10 mV | 4.32 mV | ff_cold | met |
-| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.65 mV | tt, sample 10 | met |
-| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.0145 % | ff_hot | met |
-| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.5 dBc | ss_hot | met |
-| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.73 ns (largest 3.80) | ff_hot | met |
+| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 | tt, sample 9 | met |
+| worst output sample error, offset included (`function`) | at most 10 mV | 4.31 mV | ff_cold | met |
+| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.75 mV | tt, sample 8 | met |
+| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.046 % | ff_hot | met |
+| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.3 dBc | ss_hot | met |
+| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.71 ns (largest 3.78) | ff_hot | met |
 | amplify-loop phase margin (`phase_margin`) | at least 60 deg | 75.7 deg | ff_cold | met |
 | reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 62.4 deg | ss_cold | met |
-| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.040 V | ff_hot | met |
+| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.029 V | ff_cold | met |
 | OTA open-loop gain, 0.6 to 1.2 V (`ota_gain`) | at least 60 dB | 64.2 dB | ss_hot | met |
-| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.737 mW | tt | met |
-| input-referred noise, an estimate from .noise (`noise`, stretch) | at most 150 uV | 291 uV (least 205) | ss_hot | missed |
-| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`, recorded) | none | -67.1 dBc | ff_cold | recorded |
-| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`, recorded) | none | -65.2 dBc | ss_cold | recorded |
+| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.739 mW | tt | met |
+| input-referred noise, an estimate from .noise (`noise`, stretch) | at most 150 uV | 210 uV (least 112) | ff_hot | missed |
+| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`, recorded) | none | -62.4 dBc | tt | recorded |
+| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`, recorded) | none | -65.1 dBc | tt | recorded |
 | model agreement, model SFDR, controller bench, reset, slack and routing | | | | not built yet |
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench adds the noise frozen
-on x at the fall of p1a, the noise frozen on Cs's bottom plate and the amplify-phase noise at the output, each
-from `.noise` with the switches held. The bootswitch's HD2 and HD3 come from its held value alone, which includes
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench adds, in power, the
+noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from `.noise`
+with the switches held. The bootswitch's HD2 and HD3 come from its held value alone, which includes
 its turn-off charge; in the stage the sample is taken earlier, on x, and the stage's SFDR is the figure that counts.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 

@@ -35,6 +35,26 @@ reduced the error on the held value only in part (to -60 to -97 mV in the switch
 the charge leaves through the gate path. In the stage this does not reach the output, since the sample is taken
 on x at the earlier fall of p1a, but it shows in the `bootlin` figures.
 
+**Edge kicks at the full supply.** With the stress row at 2.040 V at ff_hot, the worst devices were not the main
+switch (1.77 V) but those across the whole 1.98 V supply, pushed over it by edges. Three causes were found and
+mended: a pull-up of x whose channel let the rising ck kick x 0.13 V above vdd (its gate is on g, and it is
+shorter and lvt); a fast fall of the main switch's body that coupled g 28 mV below vss through the gate-to-body
+capacitance (a slower delayed ck_b, a smaller body pull-down and 35 fF on the body node); and a late bottom-plate
+clamp during the supply ramp that either let the bottom plate ride up with the top plate or yanked the top plate
+down (standard clamp, lvt delay inverter at L = 0.5 um, lvt gate pull-down so that g is held low early). The
+worst is now 2.029 V (ff_cold), set by the clock generator's p1s_b driver, which overshoots vdd by 40 to 50 mV
+just before it falls. Forward bias fell from 0.45 V to 0.25 V at most.
+
+**Boosted gate droops over a long sampling phase.** At ff_hot the gate overdrive falls from 1.56 V to 0.98 V over
+the 1 us sampling phase of the `settle` reference (0.35 V with the cell before the last change), from the leakage of
+the boosted node at 85 C. Over the 50 ns phase of normal use it loses some 30 mV and bs still tracks vin within a
+few uV, but the long-phase reference moved by 0.17 mV with the last change while the 10 MS/s samples moved by
+20 uV, so the ff_hot settling figure (0.046 %) is partly the reference's own. Not mended yet; it matters wherever
+p1s stays on for long (hold with tsel low).
+
+**Boost ratio over 0.9.** The lighter gate node after these changes raised k to 0.902 at ss_cold with in = 0.75 V.
+Cb went from 14 to 13.4 um a side, which gives 0.895.
+
 **Delay inverter overshoot.** A weak, unloaded inverter for the delayed ck_b let the 100 ps clock edges kick its
 output to 2.2 V. It is now a minimum-length inverter loaded by a small MIM capacitor.
 
@@ -54,6 +74,11 @@ triode region at out = 0.6 V (37 to 52 dB of gain). The reference diodes now hav
 **Gain at out = 1.2 V.** With the PMOS source at its knee the gain was 61.1 to 61.7 dB at ss_hot and at ff_hot with
 1.62 V. A cascode of twice the width and a slightly wider vbcp diode gave 64.2 and 63.8 dB, at the cost of about
 2.5 degrees of reset-loop margin at ss_cold.
+
+**Fixtures for x in the amplify loop.** A 1 GH inductor from out to x gives x its DC level without loading the
+loop, but a transient through it stopped with "timestep too small" at ff_cold, and a 1 Tohm resistor let the
+leakage at x pull the output level off by tenths of a volt. A 1 Gohm resistor serves both the AC margins (its
+corner with Cf is 160 Hz) and the step that cross-checks them; the margins did not move.
 
 **Fixtures that loaded the circuit.** In `ota`, a 1 MH feedback inductor was 6 Mohm at 1 Hz against an output
 resistance of about 3 Mohm; it is 1 GH read at 10 Hz. In `loop`, the two networks shared their 50 ohm sources and
@@ -76,6 +101,11 @@ electrical difference and was corrected.
 
 **Bias current above the supply at power-up.** An ideal 19 uA source pushed the ibias node to 0.78 V while the
 supply was still at 0 V. In `step` the bench current ramps with the supply.
+
+**Noise terms added as if independent.** The first `noise` bench integrated the noise of x and of Cs's bottom
+plate apart and added them in power, which gave 205 to 291 uV. The two are correlated through Cs (above the OTA's
+bandwidth the bottom plate moves with x), and the frozen charge sees 1.5 vx - vbs; read as one combination
+through a noiseless readout, the estimate became 112 to 210 uV over the five corners.
 
 **Noise analysis without an input.** `.noise` aborts unless its input source has an AC value; the input source of
 `noise` now has one.
