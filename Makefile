@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists symbols test signoff check clean
+.PHONY: all netlists symbols clkgen-schematic test signoff check clean
 
 all: netlists
 
@@ -24,10 +24,16 @@ build/netlist/%.spice: design/xschem/%.sch
 # regenerate a committed symbol from its schematic's pins
 symbols: $(CELLS:%=design/xschem/%.sym)
 
+# make_symbol keeps the text of a symbol that exists, so the old one is removed first.
 design/xschem/%.sym: design/xschem/%.sch
 	@mkdir -p $(HOME)/.xschem
+	rm -f $@
 	$(XSCHEM) --command "xschem load $<; xschem make_symbol; xschem exit closewindow force"
 	echo "T {Generated from $*.sch by make symbols} -130 50 0 0 0.15 0.15 {layer=13}" >> $@
+
+# type out the clock generator's schematic from its device list
+clkgen-schematic:
+	$(PYTHON) design/xschem/clkgen_sch.py design/xschem/clkgen.sch
 
 test: netlists
 	$(PYTHON) tests/run.py

@@ -58,4 +58,3 @@ B 5 147.5 107.5 152.5 112.5 {name=vss dir=inout}
 L 7 130 110 150 110 {}
 T {vss} 125 106 0 1 0.2 0.2 {}
 T {Generated from clkgen.sch by make symbols} -130 50 0 0 0.15 0.15 {layer=13}
-T {Generated from clkgen.sch by make symbols} -130 50 0 0 0.15 0.15 {layer=13}

@@ -104,7 +104,7 @@ amplify phase has parked Cs's bottom plate at vcm. The first output after power-
 
 | folder | contents |
 |---|---|
-| `design/xschem` | leaf cells as xschem schematics and symbols |
+| `design/xschem` | leaf cells as xschem schematics, with symbols made from them by `make symbols`; `clkgen.sch` is typed out by `clkgen_sch.py` (`make clkgen-schematic`) |
 | `design/inslew.spice` | the hand-written top level (`scnet` switch network, `inslew` stage) |
 | `benches` | ngspice decks, one a bench |
 | `tools` | `spectrum.py`, SFDR and harmonics of coherent samples |
