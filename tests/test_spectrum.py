@@ -104,17 +104,10 @@ class BadInputs(unittest.TestCase):
         self.refused(CASES / "empty.txt", "0 samples")
 
     def test_no_carrier(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "flat.txt"
-            path.write_text("0.9\n" * 64)
-            self.refused(path, "no carrier")
+        self.refused(CASES / "flat_64.txt", "no carrier")
 
     def test_wrong_cycles(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "even.txt"
-            path.write_text("\n".join(str(value) for value in tones(64, [(32, 0.1, 0.3)])))
-            self.refused(path, "not a coherent record", cycles=32)
-
+        self.refused(CASES / "cycles_32_of_64.txt", "not a coherent record", cycles=32)
 
 if __name__ == "__main__":
     unittest.main()

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 280 -700 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l2 lab=in}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l4 lab=bm}
-T {16/0.15 lvt: about 150 ohm at ss_cold with k vdd = 1.44 V; body on in keeps Ron flat} 360 -725 0 0 0.2 0.2 {}
+T {16/0.15 lvt: about 57 ohm at ss_cold and 85 ohm at ss_hot (Ron Cs under 0.2 ns); body on in keeps Ron flat over 0.75 to 1.05 V} 360 -725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -700 0 0 {name=MBI L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 -700 0 0 {name=l5 lab=g}
 C {devices/lab_pin.sym} 740 -730 0 1 {name=l6 lab=in}

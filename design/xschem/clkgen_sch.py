@@ -30,25 +30,37 @@ def wire(name, net, value, why="estimate"):
 
 # ---- gate helpers ----
 def inv(name, a, y, wn, wp, why="", l=0.15, lvt=False):
+    ratio = f"{wp / wn:g}"
+    pull_up = why or f"pull-up {ratio}x the pull-down's width, for a threshold near mid-rail"
+    pull_down = f"pull-down, {ratio}x narrower than the pull-up"
     if lvt:
-        mos("pl", name + "p", y, a, "vdd", wp, 0.35, why)
-        mos("nl", name + "n", y, a, "vss", wn, 0.15)
+        mos("pl", name + "p", y, a, "vdd", wp, 0.35, pull_up)
+        mos("nl", name + "n", y, a, "vss", wn, 0.15, pull_down)
         return
-    mos("p", name + "p", y, a, "vdd", wp, l, why)
-    mos("n", name + "n", y, a, "vss", wn, l)
+    mos("p", name + "p", y, a, "vdd", wp, l, pull_up)
+    mos("n", name + "n", y, a, "vss", wn, l, pull_down)
 
-def nor(name, ins, y, wn, wp, why=""):
-    node = "vdd"
+def stacked(name, ins, y, series, shunt, why):
+    """A NOR (series is the PMOS side) or a NAND (series is the NMOS side): (kind, rail, width) per side"""
+    kind, node, width = series
     for k, a in enumerate(ins):
         nxt = y if k == len(ins) - 1 else f"{name}_s{k+1}"
-        mos("p", f"{name}p{k+1}", nxt, a, node, wp, 0.15, why if k == 0 else "")
+        reason = (why or f"{len(ins)} in series, each {width} um") if k == 0 else f"in the stack of {len(ins)}: same width"
+        mos(kind, f"{name}{kind}{k+1}", nxt, a, node, width, 0.15, reason)
         node = nxt
+    kind, rail, width = shunt
     for k, a in enumerate(ins):
-        mos("n", f"{name}n{k+1}", y, a, "vss", wn)
+        mos(kind, f"{name}{kind}{k+1}", y, a, rail, width, 0.15, f"{len(ins)} in parallel: each alone switches {y}")
+
+def nor(name, ins, y, wn, wp, why=""):
+    stacked(name, ins, y, ("p", "vdd", wp), ("n", "vss", wn), why)
+
+def nand(name, ins, y, wn, wp, why=""):
+    stacked(name, ins, y, ("n", "vss", wn), ("p", "vdd", wp), why)
 
 def tg_on(name, a, y, wn, wp, why=""):
     mos("n", name + "n", y, "vdd", a, wn, 0.15, why)
-    mos("p", name + "p", y, "vss", a, wp, 0.15)
+    mos("p", name + "p", y, "vss", a, wp, 0.15, "in parallel with the NMOS, so the pass gate passes both rails")
 
 
 def emit(path, header):
@@ -121,15 +133,6 @@ group("NOR pair", "each NOR waits for the other group's gated outputs at the loa
 nor("NR1", ["ckb", "p2"], "n1", 0.5, 2, "p1 side")
 nor("NR2", ["ck", "p1", "p1s", "p1t"], "n2", 0.5, 5, "p2 side, four in series: 5 um each")
 
-def nand(name, ins, y, wn, wp, why=""):
-    node = "vss"
-    for k, a in enumerate(ins):
-        nxt = y if k == len(ins) - 1 else f"{name}_s{k+1}"
-        mos("n", f"{name}n{k+1}", nxt, a, node, wn, 0.15, why if k == 0 else "")
-        node = nxt
-    for k, a in enumerate(ins):
-        mos("p", f"{name}p{k+1}", y, a, "vdd", wp)
-
 def chain(j):
     group(f"delay chain {j}", "only the rising edge is starved: the fall returns through plain devices")
     n, a, u, w, b, c = f"n{j}", f"a{j}", f"u{j}", f"w{j}", f"b{j}", f"c{j}b"
@@ -163,15 +166,15 @@ wire("CWD1", "d1", "2f")
 
 # ---- test-select latch, open while p2 is high ----
 group("tsel latch", "open during p2, closed otherwise")
-mos("p", "MTI1", "ti_a", "tsel", "vdd", 0.5, 0.15)
-mos("p", "MTI2", "tlb", "p2_b", "ti_a", 0.5, 0.15)
-mos("n", "MTI3", "tlb", "p2", "ti_b", 0.5, 0.15)
-mos("n", "MTI4", "ti_b", "tsel", "vss", 0.5, 0.15)
+mos("p", "MTI1", "ti_a", "tsel", "vdd", 0.5, 0.15, "clocked input stage: small, it drives one inverter")
+mos("p", "MTI2", "tlb", "p2_b", "ti_a", 0.5, 0.15, "as MTI1")
+mos("n", "MTI3", "tlb", "p2", "ti_b", 0.5, 0.15, "as MTI1")
+mos("n", "MTI4", "ti_b", "tsel", "vss", 0.5, 0.15, "as MTI1")
 inv("ITL", "tlb", "tl", 0.5, 1.0)
 mos("p", "MTF1", "tf_a", "tl", "vdd", 0.42, 0.15, "keeper")
-mos("p", "MTF2", "tlb", "p2", "tf_a", 0.42, 0.15)
-mos("n", "MTF3", "tlb", "p2_b", "tf_b", 0.42, 0.15)
-mos("n", "MTF4", "tf_b", "tl", "vss", 0.42, 0.15)
+mos("p", "MTF2", "tlb", "p2", "tf_a", 0.42, 0.15, "keeper stack at minimum width: the input stage overrides it")
+mos("n", "MTF3", "tlb", "p2_b", "tf_b", 0.42, 0.15, "as MTF2")
+mos("n", "MTF4", "tf_b", "tl", "vss", 0.42, 0.15, "as MTF2")
 
 # ---- first turn-on latch ----
 group("first turn-on latch", "reset while the bias is absent, set by p2: p1s waits for one p2")
