@@ -8,9 +8,14 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists symbols clkgen-schematic test signoff check clean
+# drawn blocks, each typed out by its own Magic Tcl script
+DRAWN := ota bootswitch cappair
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-all: netlists
+.PHONY: all netlists layout symbols clkgen-schematic test signoff check clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +25,15 @@ build/netlist/%.spice: design/xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -n -s $<
 	@test -s $@
+
+# draw each block; the script saves CELL.mag and writes CELL.gds in the folder it runs in
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.gds build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
 
 # regenerate a committed symbol from its schematic's pins
 symbols: $(CELLS:%=design/xschem/%.sym)
@@ -41,7 +55,7 @@ test: netlists
 # sign off every configuration; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -11,8 +11,6 @@ Top plates (c0) all on x: the bottom plates carry the switched nodes and their s
 T {Cs: 8 units, x to bs} 1000 -410 0 0 0.25 0.25 {}
 T {Cf: 4 units, x to f} 700 -210 0 0 0.25 0.25 {}
 T {18 dummies: the ring around the 4 x 3 array, both plates on vss} 950 -190 0 0 0.2 0.2 {}
-T {Estimated wire loads. Bottom plates on metal3 over substrate: about 0.035 fF/um2 under 1060 and 530 um2 of plate, plus routing;
-routing to x kept short on metal4.} 560 -80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -600 0 1 {name=p1 lab=x}
 C {devices/iopin.sym} 60 -570 0 1 {name=p2 lab=bs}
 C {devices/iopin.sym} 60 -540 0 1 {name=p3 lab=f}
@@ -56,12 +54,3 @@ C {devices/lab_pin.sym} 500 -170 0 0 {name=lf4b lab=f}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CD model=cap_mim_m3_1 W=11.03 L=11.03 MF=18 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=ldt lab=vss}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=ldb lab=vss}
-C {devices/capa.sym} 200 -60 0 0 {name=CWX m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 -90 0 0 {name=lw1 lab=x}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=lw2 lab=vss}
-C {devices/capa.sym} 350 -60 0 0 {name=CWBS m=1 value=60f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 350 -90 0 0 {name=lw3 lab=bs}
-C {devices/lab_pin.sym} 350 -30 0 0 {name=lw4 lab=vss}
-C {devices/capa.sym} 500 -60 0 0 {name=CWF m=1 value=35f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 -90 0 0 {name=lw5 lab=f}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=lw6 lab=vss}

@@ -22,7 +22,6 @@ T {16/0.5 mirror, gates on d1 (wide swing); small gate area keeps the mirror pol
 T {60/0.5 lvt near weak inversion: gm 1.66 mS at 102 uA, ss_hot; 0.13 pF of gate on x} 1240 -730 0 0 0.2 0.2 {}
 T {as M1} 1540 -700 0 0 0.2 0.2 {}
 T {42/1 at vbn: 10.5 x 19 uA = 200 uA; Vds 0.24 V at ss_cold} 1390 -380 0 0 0.2 0.2 {}
-T {Estimated wire loads} 1100 -260 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 -820 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 60 -790 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 60 -760 0 0 {name=p3 lab=out}
@@ -97,27 +96,3 @@ C {devices/lab_pin.sym} 1430 -450 0 0 {name=l49 lab=vbn}
 C {devices/lab_pin.sym} 1470 -480 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 1470 -420 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1470 -450 0 1 {name=l52 lab=vss}
-C {devices/capa.sym} 1100 -160 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 -190 0 0 {name=lw1 lab=f1}
-C {devices/lab_pin.sym} 1100 -130 0 0 {name=lw2 lab=vss}
-C {devices/capa.sym} 1200 -160 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 -190 0 0 {name=lw3 lab=f2}
-C {devices/lab_pin.sym} 1200 -130 0 0 {name=lw4 lab=vss}
-C {devices/capa.sym} 1300 -160 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 -190 0 0 {name=lw5 lab=tail}
-C {devices/lab_pin.sym} 1300 -130 0 0 {name=lw6 lab=vss}
-C {devices/capa.sym} 1400 -160 0 0 {name=CW4 m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 -190 0 0 {name=lw7 lab=d1}
-C {devices/lab_pin.sym} 1400 -130 0 0 {name=lw8 lab=vss}
-C {devices/capa.sym} 1500 -160 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 -190 0 0 {name=lw9 lab=n1}
-C {devices/lab_pin.sym} 1500 -130 0 0 {name=lw10 lab=vss}
-C {devices/capa.sym} 1600 -160 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 -190 0 0 {name=lw11 lab=n2}
-C {devices/lab_pin.sym} 1600 -130 0 0 {name=lw12 lab=vss}
-C {devices/capa.sym} 1700 -160 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 -190 0 0 {name=lw13 lab=pb}
-C {devices/lab_pin.sym} 1700 -130 0 0 {name=lw14 lab=vss}
-C {devices/capa.sym} 1800 -160 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 -190 0 0 {name=lw15 lab=out}
-C {devices/lab_pin.sym} 1800 -130 0 0 {name=lw16 lab=vss}
