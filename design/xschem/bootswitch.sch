@@ -14,10 +14,9 @@ its charge with g, so cb does not dip below vss, and MBO holds the body until g 
 Margin (stress within 2.0 V at 1.98 V): the edges' kicks are kept inside the rails by slow, narrow drivers of x (MXD)
 and g (MTG) at turn-on, by hold capacitors on m and bm, and by a large CD on ckd_b. Forward bias within 0.3 V: a strong
 MCH refills Cb while ckd_b rises slowly, and MDP, MGD, MXU are lvt so that ckd_b, g and x follow the supply ramp early.
-The well junctions are capacitors here. The kit diode models (pw2dn, pd2nw) take area in um2 (cj, js are per um2),
-but their rs = 900e-12 is divided by that area: about 3e-11 ohm at these sizes, and every transient with them stops on
-a too-small time step during the supply ramp (a copy with rs = 0 runs). The stress bench reads every junction's
-forward bias from node voltages.} 40 -1050 0 0 0.2 0.2 {}
+No junction diodes are drawn in the schematic: the kit diode models (pw2dn, pd2nw) divide rs = 900e-12 by their area,
+about 3e-11 ohm here, and every transient with them stops on a too-small time step during the supply ramp. The wells'
+capacitance comes from the layout's extraction, and the stress bench reads every junction's forward bias from node voltages.} 40 -1050 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -900 0 1 {name=p1 lab=in}
 C {devices/iopin.sym} 60 -870 0 1 {name=p2 lab=out}
 C {devices/ipin.sym} 60 -840 0 0 {name=p3 lab=ck}
@@ -54,12 +53,12 @@ C {devices/lab_pin.sym} 740 -480 0 1 {name=l18 lab=cb}
 C {devices/lab_pin.sym} 740 -420 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 740 -450 0 1 {name=l20 lab=vss}
 T {8/0.15 on the delayed ckd_b: pulls cb to vss only after g's pull-down has started; at turn-on holds cb within 20 mV of vss while x and ct dump their charge into it, until MIN takes over} 780 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MCH L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MCH L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l21 lab=g}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=ct}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 lab=ct}
-T {charges Cb while off; its n-well rides on ct; lvt so that it conducts early in the supply ramp; 4 um refills Cb while cb falls at turn-off, so vdd stays within 0.3 V of ct} 360 -225 0 0 0.2 0.2 {}
+T {charges Cb while off; its n-well rides on ct; standard Vt: while on, its gate and source are both at g, and an lvt device leaked 0.45 uA there at ff_hot (g drooped 0.6 V in 1 us); 4 um refills Cb while cb falls at turn-off, so vdd stays within 0.3 V of ct} 360 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MTG L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l25 lab=x}
 C {devices/lab_pin.sym} 740 -230 0 1 {name=l26 lab=ct}
@@ -100,38 +99,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -700 0 0 {name=CB model=cap_mim_m3_1 W=13
 C {devices/lab_pin.sym} 1560 -730 0 0 {name=l49 lab=ct}
 C {devices/lab_pin.sym} 1560 -670 0 0 {name=l50 lab=cb}
 T {13.4 x 13.4 um: 0.37 pF at typical; sets k with Cpar (about 50 fF): k = 0.894 at ss_cold and in = 0.75 V (the highest), under 0.9 with the cap corner; top plate (c0) on ct, the low-parasitic side} 1620 -725 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 60 0 0 {name=CJBM m=1 value=20f footprint=1206 device="well junction estimate"}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l51 lab=bm}
-C {devices/lab_pin.sym} 300 90 0 0 {name=l52 lab=vdd}
-T {well junction, estimate: p-well of MSW and MBI to deep n-well, 30 um2, 22 um} 360 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 60 0 0 {name=CJCB m=1 value=12f footprint=1206 device="well junction estimate"}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l53 lab=cb}
-C {devices/lab_pin.sym} 720 90 0 0 {name=l54 lab=vdd}
-T {well junction, estimate: p-well of MIN and MXD to deep n-well, 16 um2, 16 um} 780 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 60 0 0 {name=CJGM m=1 value=8f footprint=1206 device="well junction estimate"}
-C {devices/lab_pin.sym} 1140 30 0 0 {name=l55 lab=m}
-C {devices/lab_pin.sym} 1140 90 0 0 {name=l56 lab=vdd}
-T {well junction, estimate: p-well of MGC to deep n-well, 9 um2, 12 um} 1200 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 60 0 0 {name=CJNW m=1 value=10f footprint=1206 device="well junction estimate"}
-C {devices/lab_pin.sym} 1560 30 0 0 {name=l57 lab=ct}
-C {devices/lab_pin.sym} 1560 90 0 0 {name=l58 lab=vss}
-T {well junction, estimate: n-well of MCH (4 um) and MTG to substrate, 20 um2, 18 um} 1620 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 300 0 0 {name=CWG m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l59 lab=g}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l60 lab=vss}
-T {wire load, estimate: g} 360 275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 300 0 0 {name=CWT m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l61 lab=ct}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l62 lab=vss}
-T {wire load, estimate: ct} 780 275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 300 0 0 {name=CWB m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1140 270 0 0 {name=l63 lab=cb}
-C {devices/lab_pin.sym} 1140 330 0 0 {name=l64 lab=vss}
-T {wire load, estimate: cb, with the MIM bottom plate} 1200 275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 300 0 0 {name=CWX m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1560 270 0 0 {name=l65 lab=x}
-C {devices/lab_pin.sym} 1560 330 0 0 {name=l66 lab=vss}
-T {wire load, estimate: x} 1620 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -200 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -200 0 0 {name=l67 lab=ck}
 C {devices/lab_pin.sym} 2000 -230 0 1 {name=l68 lab=vdd}
@@ -148,10 +115,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 300 0 0 {name=CD model=cap_mim_m3_1 W=5 L
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l75 lab=ckd_b}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l76 lab=vss}
 T {5 x 5 um, 53 fF: sets the delay with MDP and MDN, and keeps the kick of ck's edges on ckd_b within 20 mV of the rails} 2040 275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 300 0 0 {name=CWD m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=l77 lab=ckd_b}
-C {devices/lab_pin.sym} 2400 330 0 0 {name=l78 lab=vss}
-T {wire load, estimate: ckd_b} 2460 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 60 0 0 {name=CM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l79 lab=m}
 C {devices/lab_pin.sym} 2820 90 0 0 {name=l80 lab=vss}
