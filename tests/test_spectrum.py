@@ -19,13 +19,15 @@ def tones(count, parts, offset=0.9):
     return offset + sum(amplitude * np.sin(2 * np.pi * cycles * n / count + phase) for cycles, amplitude, phase in parts)
 
 
-def run(measure, samples=None, path=None, count=64, cycles=31):
+def run(measure, samples=None, path=None, count=64, cycles=31, extra=(), column=1):
     with tempfile.TemporaryDirectory() as folder:
         if path is None:
             path = pathlib.Path(folder) / "samples.txt"
-            path.write_text("\n".join(f"{value:.12f}" for value in samples) + "\n")
-        done = subprocess.run([sys.executable, str(SCRIPT), measure, str(path), "--count", str(count), "--cycles", str(cycles)],
-                              capture_output=True, text=True)
+            # column 2 is written as ngspice's wrdata writes a vector: scale, then value
+            lines = (f"{value:.12f}" if column == 1 else f" {index:.12e} {value:.12e}" for index, value in enumerate(samples))
+            path.write_text("\n".join(lines) + "\n")
+        done = subprocess.run([sys.executable, str(SCRIPT), measure, str(path), "--count", str(count), "--cycles", str(cycles),
+                               *extra], capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
         name, value = line.split(" = ")
@@ -71,6 +73,22 @@ class KnownAnswers(unittest.TestCase):
         _, double, _ = run("sfdr", tones(64, [(31, 0.15, 0), (9, 2e-4, 0)]))
         self.assertAlmostEqual(single["sfdr_dbc"] - double["sfdr_dbc"], 20 * math.log10(2), delta=0.01)
 
+    def test_second_column(self):
+        # the value column of wrdata, not its index, is the record
+        samples = tones(100, [(1, 0.15, 0), (2, 0.15 * 10 ** (-95 / 20), 0.4), (3, 0.15 * 10 ** (-110 / 20), 0.9)])
+        code, figures, _ = run("harmonics", samples, count=100, cycles=1, extra=("--column", "2"), column=2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["hd2_dbc"], -95, delta=0.01)
+        self.assertAlmostEqual(figures["hd3_dbc"], -110, delta=0.05)
+
+    def test_prefix(self):
+        samples = tones(100, [(1, 0.15, 0), (2, 0.15e-3, 0.4), (3, 0.15e-4, 0.9)])
+        code, figures, _ = run("harmonics", samples, count=100, cycles=1, extra=("--prefix", "tgate_"))
+        self.assertEqual(code, 0)
+        self.assertEqual(sorted(figures), ["tgate_carrier_vpp", "tgate_hd2_dbc", "tgate_hd3_dbc"])
+        self.assertAlmostEqual(figures["tgate_hd2_dbc"], -60, delta=0.01)
+        self.assertAlmostEqual(figures["tgate_hd3_dbc"], -80, delta=0.01)
+
     def test_offset_is_not_a_spur(self):
         _, low, _ = run("sfdr", tones(64, [(31, 0.15, 0), (7, 1e-4, 0)], offset=0.0))
         _, high, _ = run("sfdr", tones(64, [(31, 0.15, 0), (7, 1e-4, 0)], offset=1.1))
@@ -95,7 +113,13 @@ class BadInputs(unittest.TestCase):
         self.refused(CASES / "garbled.txt", "is not a number")
 
     def test_two_columns(self):
-        self.refused(CASES / "two_columns.txt", "expected one sample")
+        self.refused(CASES / "two_columns.txt", "expected 1 fields, found 2")
+
+    def test_one_column_read_as_two(self):
+        self.refused(CASES / "short_63.txt", "expected 2 fields, found 1", extra=("--column", "2"))
+
+    def test_bad_prefix(self):
+        self.refused(CASES / "short_63.txt", "is not a name", extra=("--prefix", "a b"))
 
     def test_not_a_number(self):
         self.refused(CASES / "nan.txt", "sample is nan")

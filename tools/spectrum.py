@@ -11,7 +11,7 @@ class SpectrumError(Exception):
     pass
 
 
-def read_samples(path, count):
+def read_samples(path, count, column=1):
     try:
         with open(path) as stream:
             lines = stream.read().split("\n")
@@ -22,14 +22,16 @@ def read_samples(path, count):
         words = line.split()
         if not words:
             continue
-        if len(words) != 1:
-            raise SpectrumError(f"{path}:{number}: expected one sample, found {len(words)} fields")
+        # one sample a line, or wrdata's index and value
+        if len(words) != column:
+            raise SpectrumError(f"{path}:{number}: expected {column} fields, found {len(words)}")
+        word = words[column - 1]
         try:
-            value = float(words[0])
+            value = float(word)
         except ValueError:
-            raise SpectrumError(f"{path}:{number}: '{words[0]}' is not a number")
+            raise SpectrumError(f"{path}:{number}: '{word}' is not a number")
         if not math.isfinite(value):
-            raise SpectrumError(f"{path}:{number}: sample is {words[0]}")
+            raise SpectrumError(f"{path}:{number}: sample is {word}")
         values.append(value)
     if len(values) != count:
         raise SpectrumError(f"{path}: {len(values)} samples, expected {count}")
@@ -82,19 +84,26 @@ def main(argv):
     parser.add_argument("file")
     parser.add_argument("--count", type=int, required=True, help="samples in the record")
     parser.add_argument("--cycles", type=int, required=True, help="sine cycles in the record")
+    parser.add_argument("--column", type=int, default=1, choices=[1, 2],
+                        help="field of each line that holds the sample (2: ngspice's wrdata, scale then value)")
+    parser.add_argument("--prefix", default="", help="put before every figure's name, to tell two records apart")
     arguments = parser.parse_args(argv)
+    prefix = arguments.prefix
+    if prefix and not prefix.replace("_", "").isalnum():
+        print(f"spectrum.py: prefix '{prefix}' is not a name", file=sys.stderr)
+        return 1
     try:
-        found = analyse(read_samples(arguments.file, arguments.count), arguments.cycles)
+        found = analyse(read_samples(arguments.file, arguments.count, arguments.column), arguments.cycles)
     except SpectrumError as error:
         print(f"spectrum.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"carrier_vpp = {found['carrier_vpp']:.6g}")
+    print(f"{prefix}carrier_vpp = {found['carrier_vpp']:.6g}")
     if arguments.measure == "sfdr":
-        print(f"sfdr_dbc = {found['sfdr_dbc']:.3f}")
-        print(f"worst_spur_bin = {found['worst_bin']}")
-    print(f"hd2_dbc = {found['hd2_dbc']:.3f}")
-    print(f"hd3_dbc = {found['hd3_dbc']:.3f}")
+        print(f"{prefix}sfdr_dbc = {found['sfdr_dbc']:.3f}")
+        print(f"{prefix}worst_spur_bin = {found['worst_bin']}")
+    print(f"{prefix}hd2_dbc = {found['hd2_dbc']:.3f}")
+    print(f"{prefix}hd3_dbc = {found['hd3_dbc']:.3f}")
     return 0
 
 
