@@ -11,8 +11,8 @@ rin vin_s vin 50
 ibias vdd ibias 19u
 rbias vdd ibias 10meg
 
-* clock starts in its p2 half, so the operating point is a settled p2
-vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* clock starts in its p1 half, so the operating point is a settled p1 with x tied to out
+vclk clk_s 0 pulse({vdd} 0 100n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
 * hold: rise and fall in a p1 half and in a p2 half
@@ -90,7 +90,7 @@ while k <= 12
   let k = k + 1
 end
 let k = 1
-while k <= 13
+while k <= 12
   meas tran t_off2 when on_p2=h fall=$&k
   meas tran t_on1 when group1=h rise=$&k
   let gap = (t_on1 - t_off2) * 1e9

@@ -8,8 +8,8 @@ rcm vcm_s vcm 50
 ibias vdd ibias 19u
 rbias vdd ibias 10meg
 
-* clock: high is the p1 group, low is p2
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* clock: high is the p1 group, low is p2; it starts high, so the operating point is a settled p1
+vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
 * five samples at 0.75 V, then five at 1.05 V; the step falls in p2
@@ -26,11 +26,32 @@ cpin atest_out 0 50p
 xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-.save v(out)
+.save v(out) v(vdd) v(xdut.p1a) v(xdut.p2)
 .tran 0.2n 1.02u
 
+.control
+run
+
 * read the last sample of each level at the clk rise that ends its p2
-.meas tran low find v(out) at=500n
-.meas tran high find v(out) at=1u
-.meas tran gain param='(high - low) / 0.3'
+meas tran low find v(out) at=500n
+meas tran high find v(out) at=1u
+let gain = (high - low) / 0.3
+echo "gain = $&gain"
+
+* out in the open-loop gap, from the p1a fall to the p2 rise, against its level as p1a falls
+let half = v(vdd)[0] / 2
+let worst = 0
+let k = 2
+while k <= 10
+  meas tran t_open when v(xdut.p1a)=$&half fall=$&k
+  meas tran t_close when v(xdut.p2)=$&half rise=$&k
+  meas tran level find v(out) at=$&t_open
+  meas tran top max v(out) from=$&t_open to=$&t_close
+  meas tran bottom min v(out) from=$&t_open to=$&t_close
+  let excursion = max(top - level, level - bottom) * 1000
+  let worst = max(worst, excursion)
+  let k = k + 1
+end
+echo "gap_excursion_mv = $&worst"
+.endc
 .end

@@ -9,7 +9,8 @@ rcm vcm_s vcm 50
 ibias vdd ibias 19u
 rbias vdd ibias 10meg
 
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* clock starts high, so the operating point is a settled p1
+vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 vin_src vin_s 0 sin(0.9 0.15 4.84375meg)
 rin vin_s vin 50

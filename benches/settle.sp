@@ -16,8 +16,9 @@ vaten aten 0 0
 vatenb aten_b 0 {vdd}
 vatin atest_in 0 0
 
+* both clocks start high, so the operating point is a settled p1
 * stage at 10 MS/s: the input alternates 1.05 and 0.75 V, so out steps 1.2 to 0.6 V and back
-vclk_dut clk_dut_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n 9)
+vclk_dut clk_dut_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n 9)
 rclk_dut clk_dut_s clk_dut 50
 vin_dut vin_dut_s 0 pulse(0.75 1.05 60n 1n 1n 99n 200n)
 rin_dut vin_dut_s vin_dut 50
@@ -26,7 +27,7 @@ xdut vin_dut vcm ibias_dut clk_dut hold tsel aten aten_b atest_in atest_out_dut 
 xload_dut out_dut vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * reference: the same samples with p1a and p2 lengthened to 1 us
-vclk_ref clk_ref_s 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
+vclk_ref clk_ref_s 0 pulse({vdd} 0 1u 1n 1n 999n 2u)
 rclk_ref clk_ref_s clk_ref 50
 vin_ref vin_ref_s 0 pwl(0 1.05 1.5u 1.05 1.501u 0.75 3.5u 0.75 3.501u 1.05)
 rin_ref vin_ref_s vin_ref 50

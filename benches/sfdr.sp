@@ -8,8 +8,8 @@ rcm vcm_s vcm 50
 ibias vdd ibias 19u
 rbias vdd ibias 10meg
 
-* clock: high is the p1 group, low is p2
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* clock: high is the p1 group, low is p2; it starts high, so the operating point is a settled p1
+vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
 * 31 cycles in 64 samples at 10 MS/s
