@@ -13,7 +13,7 @@ DRAWN := ota bootswitch cappair
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout symbols clkgen-schematic test signoff check clean
+.PHONY: all netlists layout layout-png crossings symbols clkgen-schematic test signoff check clean
 
 all: netlists layout
 
@@ -34,6 +34,20 @@ build/layout/%.gds: layout/%.tcl
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
+
+# render the committed pictures of the drawn blocks (doc/layout_CELL.png) from the built GDS
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI; logs in build/crossings
+CROSSINGS := x_ss_cold,x_ff_hot_low,x_ss_hot_high,x_ss_rc_low,x_ff_rc_high
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for bench in clk stress ota gain loop; do \
+	  signoff sim crossings/inslew.toml $$bench --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/$$bench.log; \
+	done
+	signoff sim crossings/cappair.toml ratio --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/ratio.log
 
 # regenerate a committed symbol from its schematic's pins
 symbols: $(CELLS:%=design/xschem/%.sym)
