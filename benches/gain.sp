@@ -27,7 +27,8 @@ xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss insl
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(vdd) v(xdut.p1a) v(xdut.p2)
-.tran 0.2n 1.02u
+* steps bounded at 1 ns: a 0.2 ns bound moved the samples by under 20 uV
+.tran 0.2n 1.02u 0 1n
 
 .control
 run

@@ -26,23 +26,25 @@ cpin_dut atest_out_dut 0 50p
 xdut vin_dut vcm ibias_dut clk_dut hold tsel aten aten_b atest_in atest_out_dut out_dut vdd vss inslew
 xload_dut out_dut vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* reference: the same samples with p1a and p2 lengthened to 1 us
-vclk_ref clk_ref_s 0 pulse({vdd} 0 1u 1n 1n 999n 2u)
+* reference: the same two output levels with p1a and p2 lengthened to 1 us, 0.6 V first
+* A short p2 first parks bs, so that the generator lets the bootswitch sample in the long p1 after it.
+vclk_ref clk_ref_s 0 pwl(0 {vdd} 50n {vdd} 51n 0 150n 0 151n {vdd} 1150n {vdd} 1151n 0 2150n 0 2151n {vdd}
++ 3150n {vdd} 3151n 0 4150n 0 4151n {vdd})
 rclk_ref clk_ref_s clk_ref 50
-vin_ref vin_ref_s 0 pwl(0 1.05 1.5u 1.05 1.501u 0.75 3.5u 0.75 3.501u 1.05)
+vin_ref vin_ref_s 0 pwl(0 0.75 2.6u 0.75 2.601u 1.05)
 rin_ref vin_ref_s vin_ref 50
 cpin_ref atest_out_ref 0 50p
 xref vin_ref vcm ibias_ref clk_ref hold tsel aten aten_b atest_in atest_out_ref out_ref vdd vss inslew
 xload_ref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out_dut) v(out_ref)
-.tran 0.2n 6.01u
+.tran 0.2n 4.16u
 
 * falling step: 1.2 V sample, then 0.6 V; rising step: 0.6 V, then 1.2 V
 .meas tran fall_dut find v(out_dut) at=700n
 .meas tran rise_dut find v(out_dut) at=800n
-.meas tran fall_ref find v(out_ref) at=4u
-.meas tran rise_ref find v(out_ref) at=6u
+.meas tran fall_ref find v(out_ref) at=2.15u
+.meas tran rise_ref find v(out_ref) at=4.15u
 .meas tran error_fall_pct param='abs(fall_dut - fall_ref) / 0.6 * 100'
 .meas tran error_rise_pct param='abs(rise_dut - rise_ref) / 0.6 * 100'
 .meas tran error_pct param='max(error_fall_pct, error_rise_pct)'

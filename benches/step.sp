@@ -38,7 +38,8 @@ xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss insl
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(vin)
-.tran 0.2n 4.6u uic
+* steps bounded at 1 ns: a 0.2 ns bound moved the samples by under 30 uV and took a third longer
+.tran 0.2n 4.6u 0 1n uic
 
 .control
 run
