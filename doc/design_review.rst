@@ -1,0 +1,242 @@
+Design review
+=============
+
+The plan of the stage was reviewed before any circuit existed, and a second round was worked through the first cut
+and the plan of the drawn blocks, the model, the logic and the test mode. Each finding below names the case that
+failed, its severity, the fix that is now in the design (or the reason for none), the bench or run that covers it,
+and its present result with the run that made it. A part that is not built yet says so.
+
+Severity: *high* means a binding row fails or a device is overstressed; *medium* means a row is at risk or a
+figure is read wrong; *low* means a cost with no row at risk.
+
+Runs named in the tables:
+
+- run A: ``signoff run signoff/inslew.toml`` at commit 9eb35a6 (every block from its schematic).
+- run B: ``signoff sim`` of ``settle`` and ``sfdr`` at tt and ss_hot with reltol 1e-5 and vntol 1e-7 (ten times
+  tighter), compared with the same benches at commit 8151643.
+- run C: ``signoff run`` of ``signoff/ota.toml``, ``signoff/cappair.toml``, ``signoff/bootswitch.toml`` and
+  ``signoff/inslew.toml`` at commit 8ed5f06. The OTA, the bootswitch and the capacitor pair are extracted from their
+  layouts (capacitance only); the clock generator, the bias cell, the transmission gates and the top are schematic.
+- run D: ``signoff sim`` of ``bootlin`` at tt, once as committed and once with reltol 1e-5, vntol 1e-7 and chgtol
+  1e-18 and a 100 ps bound on the time step: from the schematic at commit fbc7786, and with the extracted
+  bootswitch at commit 0544672.
+- run E: ``signoff sim`` of ``hold`` at ff_hot at commit 2f4d2a2, from the schematics, once with the bootswitch of
+  commit c35444d (lvt MCH, estimated junctions) and once as committed.
+- run F: ``.ci/run`` on a clean clone, timed (see DR24).
+
+First round: the plan
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 16 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - present result
+   * - DR1
+     - An earlier tap advancing both edges of p1a shortens the p2-to-p1 gap by the advance, to about 2 ns at ff.
+     - high
+     - p1a is the early tap AND p1, so only its fall is advanced; each NOR takes the other group's last-falling
+       gated output.
+     - ``clk`` at ff_cold and ff_hot: both gaps, ``advance_ns``
+     - both gaps 2.72 to 2.95 ns at ff_cold and ff_hot; advance 1.10 to 1.46 ns over the corners (run F)
+   * - DR2
+     - Plain MOS delays spread 2.9x over the corners against the 3x that the 2 to 6 ns window allows.
+     - high
+     - Current-starved delay inverters biased from the bench current and loaded by MIM caps; both groups low with
+       no bias.
+     - ``clk`` at every corner (row ``nonoverlap``); the no-bias case in ``clk``
+     - gaps 2.72 to 3.79 ns over the corners (run F) and 2.50 to 3.88 ns at the crossings (Crossings of the operating ranges); with no bias every phase stays below 0.061 V once the supply has ramped (run F)
+   * - DR3
+     - In the reset-loop AC the bootstrap capacitor floats, so Cs's bottom plate and the loop's load are undefined.
+     - medium
+     - The reset network drives Cs's bottom plate through the test-input gate (tsel = 1), a stated fixture.
+     - ``loop``
+     - reset margin 60.9 deg at worst (ss_cold), amplify 73.9 deg (ff_cold); the step in ``loop`` overshoots 9.3 % on x in the reset network at ss_cold, as a 61 degree margin should, and under 1.7 % elsewhere (run F); 57.7 deg at the slow, cold crossing with typical capacitors
+   * - DR4
+     - Default tolerances resolve about 1 mV, above the 0.6 mV settling bar and the 0.3 mV spurs.
+     - high
+     - reltol 1e-4, vntol 1e-6, chosen by a run at ten times tighter.
+     - recorded convergence run
+     - at ten times tighter tolerances ``settle`` moved by 0.0003 % at most (a tenth of its margin is 0.0097 %)
+       and ``sfdr`` by 2.4 dB at tt and 0.03 dB at ss_hot (tenths of margin 3.0 and 1.75 dB) (run B, schematic);
+       not repeated on the extracted blocks
+   * - DR5
+     - At turn-on the boosted gate meets bs at vcm: gate to bs is k vdd + (vin - vcm), over 2.05 V from k = 0.96.
+     - high
+     - k <= 0.9 at every corner.
+     - ``stress`` with the DC 1.05 V turn-on case (row ``bootstrap_stress``, in both configurations)
+     - 2.035 V at worst in the stage (ff_cold, run F) and 2.034 V for the drawn switch alone (run F), 2.048 V at the slow, hot, 1.98 V crossing; k is 0.894 at most (ss_cold, in = 0.75 V, extracted); the main switch sees 1.73 V at most. The worst devices are those across the whole supply, kicked over it by ck's rising edge through MXD
+   * - DR6
+     - Standard 1.8 V switch devices barely conduct 0.9 V from a 1.62 V drive at ss_cold.
+     - high
+     - lvt transmission gates; the NMOS sized so that its channel charge cancels the PMOS's on x.
+     - ``loop``, ``settle`` at ss_cold and ss_hot; ``step`` at ff (offset)
+     - reset margin 60.9 deg and settling 0.0080 % at ss_cold, 0.0030 % at ss_hot; worst output error with offset 4.08 mV (ff_cold) (run F)
+   * - DR7
+     - One isolated p-well on vin forward-biases the vin-to-Cb NMOS's junction and the main switch's body.
+     - high
+     - Each NMOS at a boosted node has its own isolated p-well, with the bodies given in the architecture.
+     - ``stress`` prints ``vfwd_v`` at every corner; ``stress_alone`` also ``vfwd_run_v``
+     - after the supply ramp every junction stays within 0.28 V (``stress_alone``, run F); during the ramp the Cb charger's source junction reaches 0.40 to 0.72 V, over the 0.3 V target, since MCH became a standard-Vt device (DR20); listed in the pending list
+   * - DR8
+     - Test-mode changes out of step with the phases: tsel falling in p1 turns p1s on with bs at atest_in; hold
+       rising in p2 removes a gap.
+     - high
+     - hold acts ahead of the NOR pair as clk held high; tsel is latched while p2 is high.
+     - ``clk`` with hold and tsel toggled in each half period; ``stress`` with bs at 0 V
+     - every gap of the hold and tsel cases is inside the ``nonoverlap`` row; the bs-at-0-V case is inside ``bootstrap_stress`` (run F)
+   * - DR9
+     - A 50 pF tester pin on out through the aten gate cannot settle within a 10 MS/s phase; reset-hold reads only
+       the OTA's offset.
+     - medium
+     - The tester runs clk at 0.5 MHz or less; the stage's gain and offset come from levels A and B.
+     - a test-mode transient with a 50 pF pin at ss_cold; the tester procedure
+     - not built yet (the controller comes later)
+   * - DR10
+     - Settling budgeted as one pole with nominal capacitors misses at ss_hot; the reset residue was not in the
+       budget or the reference.
+     - high
+     - Both loops designed for 65 to 70 degrees; gm >= 1.4 mS at ss_hot; the ``settle`` reference lengthens p1a
+       and p2.
+     - ``settle`` at ss_hot; ``loop`` at every corner
+     - settling 0.0080 % at worst (ss_cold); amplify margin 73.9 deg and reset margin 60.9 deg at worst (run F)
+   * - DR11
+     - A PMOS stack sized cold leaves saturation at ss_hot with out = 1.2 V.
+     - high
+     - PMOS source and cascode sized at ss_hot, Vdsat <= 0.17 V each.
+     - ``ota`` at ss_hot, out = 1.2 V (row ``ota_gain``, in both configurations)
+     - 64.15 dB at ss_hot, out = 1.2 V, in the stage and for the drawn OTA alone (run F); 63.9 dB at the fast, hot crossing at 1.62 V
+   * - DR12
+     - The noise estimate was about 1.5x low: OTA noise frozen on x and amplify-phase noise come on top of kT/Cs.
+     - low
+     - The ``noise`` bench prints the three terms; the stretch row is at risk.
+     - ``noise`` at every corner
+     - 112 to 207 uV (ff_hot worst), over the 150 uV stretch row at four corners (run F)
+   * - DR13
+     - Whole-stage transients at five corners, mismatch samples and faults come to 25 to 45 minutes against a 30
+       minute aim.
+     - low
+     - Faults aim at short rows; benches start from an operating point except ``step``.
+     - a recorded timing of ``.ci/run``
+     - see DR24
+   * - DR14
+     - Claimed that ngspice drops ``m=`` on the project's own subcircuits; not reproduced.
+     - none
+     - The project still puts no ``m=`` on its own subcircuits and repeats instances.
+     - none
+     - no run
+   * - R1
+     - First turn-on after the bias arrives: no p2 has parked bs, so p1s rising with Cb charged meets bs near 0 V
+       (gate to bs about 2.8 V at ff_cold, 1.98 V, vin = 1.05 V).
+     - high
+     - clkgen keeps p1s low after power-up or a loss of bias until one p2 has parked bs at vcm.
+     - ``stress`` case d; ``clk``: the bias returns in a p1 half
+     - p1s stays at 0.011 to 0.025 V until the first complete p2 after the bias returns (run F); in ``stress`` case d the main switch sees 1.71 V at most, and no device exceeds the bar
+   * - R2
+     - ``settle`` judged only the falling step, not the rise to 1.2 V, where the PMOS headroom is tightest.
+     - medium
+     - ``settle`` runs both directions, each against its own long-phase reference, and prints the larger error.
+     - ``settle`` (row ``settling``)
+     - 0.0080 % at worst (ss_cold, the fall); the rise to 1.2 V is 0.0018 % at ss_hot (run F)
+   * - R3
+     - The clk polarity was not stated, so the model, the controller and the user could read out at the end of p1.
+     - medium
+     - clk high is the p1 group (sampling), clk low is p2; the output is valid at the rising clk edge that ends p2.
+     - every whole-stage bench reads at the clk rise; the model bench is not built yet
+     - stated in the README's port table and used by every bench; the model and controller are not built yet
+
+Second round: the first cut and the plan of the remaining work
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 16 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - present result
+   * - DR15
+     - ``model_agreement`` at tt would be decided by the solver: the transistor HD2 is some 12 uV, the ``sfdr``
+       deck prints six digits, and ten times tighter tolerances moved its figure by 2.4 dB.
+     - high
+     - The model bench writes ten digits and runs its transistor stage at tolerances where ten times tighter moves
+       ``sfdr_delta_db`` by under 0.3 dB at every corner; the model carries the mechanism that sets the SFDR.
+     - a recorded convergence run of the model bench; ``model_agreement`` at every corner
+     - not built yet (the model comes later)
+   * - DR16
+     - A circuit fault in a drawn cell's schematic stops reaching the simulation once the cell is simulated from
+       its layout: the Cf-on-bs patch either fails LVS or leaves the extracted gain at 2.00.
+     - high
+     - The circuit fault is a slip in the hand-written top (the bs parking gates on p1), caught by
+       ``function_typical``; the Cf slip is the layout fault in ``layout/cappair.tcl``, caught by ``cap_ratio``.
+     - the ``faults`` check of ``signoff/inslew.toml`` and ``signoff/cappair.toml``
+     - the top-level fault fails ``function_typical`` (gain -0.15 at tt) and the layout fault fails ``cap_ratio`` (3.0); both are caught (run F)
+   * - DR17
+     - Test mode cannot end at the first falling clk edge after tm falls: tm passes two flops, so the outputs change
+       at the third edge.
+     - medium
+     - Entry and exit take effect at the third falling edge after tm changes; the tester acts by the tstep it
+       reads.
+     - ``tmc`` bench; the tester procedure
+     - not built yet (the controller comes later)
+   * - DR18
+     - Reset-hold never latches tsel when hold and tsel rise on one edge, so the bootswitch, not the test-input
+       gate, stays on for the whole reset-hold.
+     - high
+     - tsel rises one clock ahead of hold, so a p2 latches it first.
+     - ``tm`` bench at every corner; ``tmc`` checks the order
+     - not built yet (the controller comes later)
+   * - DR19
+     - The isolated wells' estimated junction capacitors would count twice once the bootswitch is extracted, and
+       the top cannot reach those inner nodes.
+     - medium
+     - The estimates were removed with the wire loads; a design note compares the extraction with them.
+     - ``stress`` on the extracted bootswitch; the design note "Extraction against the estimates"
+     - the drawn switch meets the stress row (2.034 V); Magic gives the wells about a quarter of the kit's junction capacitance, which the design note compares (run C, ``signoff extract``)
+   * - DR20
+     - The boosted gate droops 0.58 V over a 1 us sampling phase at ff_hot, so a long hold with tsel low loses the
+       switch, and the ``settle`` reference droops too.
+     - high
+     - The leak was the Cb charger MCH, an lvt PMOS whose gate and source both sit at the boosted node while the
+       switch is on (0.45 uA at ff_hot); it is a standard-Vt device now (62 fA).
+     - ``hold`` (row ``hold_release``): a 20 us hold at ff_hot, then the first sample; ``settle`` at ff_hot
+     - the gate droops 2.4 mV in the 20 us hold at ff_hot, against 0.63 V before; the first sample after it is 0.55 mV from ideal (run F; run E for the droop); ``settle`` at ff_hot fell from 0.046 % to 0.00056 %, so the old figure was the reference's own droop
+   * - DR21
+     - ``bootlin`` measured the bench: its samples scattered 0.3 mV about a fitted sine, and HD2 moved by 7 dB
+       with the time step and by 5 dB with the read time.
+     - medium
+     - Each sample is read after a 20 ns hold, when the body pull-down has finished; chgtol 1e-17 C (the default
+       10 fC let 0.2 fC of each turn-off follow the time points); twelve digits. A plain gate of the same
+       on-resistance samples beside the switch.
+     - a recorded convergence run of ``bootlin`` (run D)
+     - HD2 moved from -70.70 to -70.75 dBc on the schematic and from -71.93 to -71.83 dBc extracted; HD3 moved by 10 and 16 dB (-92 to -119 dBc, 0.2 to 4 uV) and is not resolved, which the pending list holds (run D). The plain gate gives HD2 of -23 to -52 dBc against -70 to -77 dBc for the bootswitch (run F)
+   * - DR22
+     - The ``gain`` bench started in p2, where x has no DC path, and two mismatch samples needed ngspice's
+       transient fallback for their operating point.
+     - medium
+     - Every whole-stage bench starts with clk high (a settled p1), or from the supply ramp (``step``).
+     - CI's output carries no transient-fallback note
+     - no operating point in run F needed the transient fallback; signoff printed no such note
+   * - DR23
+     - The main switch's turn-off charge moves bs, x and f as p1 and p1s open, and the open-loop OTA drives out
+       away from vcm in the gap, so every amplify phase starts with a slew.
+     - low
+     - Printed at every corner. Not reduced: halving the main switch would halve it, but would push k over 0.9,
+       which the stress row cannot afford at ff; no row is at risk from the slew.
+     - ``gain`` prints ``gap_excursion_mv``
+     - 125 to 224 mV over the corners, 107 to 249 mV at the crossings (run F, ``make crossings``)
+   * - DR24
+     - CI's CPU time with extracted netlists, the drawn configurations, the model bench, ``tm`` and four faults
+       could reach 115 to 195 core-minutes, 60 to 100 minutes on a 2-core machine.
+     - medium
+     - Total CPU time recorded at each landing and held under 100 core-minutes.
+     - the recorded ``.ci/run`` timing (run F)
+     - ``.ci/run`` on a clean clone of commit 0544672 took 13 min 23 s on 8 cores and 88 min 52 s of CPU time, under the 100 core-minute cap (run F); before the step bounds were widened the four configurations alone took 117 core-minutes

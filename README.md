@@ -6,7 +6,9 @@ voltages from 0.75 to 1.05 V at 10 MS/s and hands vcm + 2 (vin - vcm), 0.6 to 1.
 input switch is bootstrapped, so that its resistance does not follow the signal. The other blocks are plain: a
 cross-coupled NOR clock generator with current-starved delay chains, a single-ended folded-cascode OTA, a bias
 network fed by a 19 uA bench current, and lvt transmission gates. Cs is 2 pF and Cf 1 pF of cap_mim_m3_1, with
-vcm at 0.9 V. The stage runs from 1.62 to 1.98 V over -40 to 85 C.
+vcm at 0.9 V. The stage runs from 1.62 to 1.98 V over -40 to 85 C. The OTA, the bootstrapped switch and the
+capacitor pair (common-centroid units with dummies) are drawn in Magic, and the stage is simulated with their
+extracted layouts.
 
 ```
                  p1s
@@ -24,45 +26,69 @@ vcm at 0.9 V. The stage runs from 1.62 to 1.98 V over -40 to 85 C.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/inslew.toml` at commit 9eb35a6, on the schematic netlists
-(xschem, with estimated wire loads and junction areas; no block is drawn yet). The worst value over the five
-corners (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C) is given, with its corner, and the mismatch
-rows are ten fixed-seed samples at tt. The limits are the specification's.
+Every figure below was made by `.ci/run` on a clean clone of commit 0544672 (run F), which runs `signoff run` on
+the four configurations in `signoff/`. The OTA, the bootstrapped switch and the capacitor pair are drawn in Magic
+and simulated from their layouts' extraction (capacitance only) in every row; the clock generator, the bias cell,
+the transmission gates and the top level are simulated from their schematics, which is why signoff calls the
+whole-stage rows "on the schematic". The worst value over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at
+1.98 V, -40 and 85 C) is given, with its corner, and the mismatch rows are ten fixed-seed samples at tt. The
+limits are the specification's.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9981 | tt | met |
-| closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9976 | ss_hot | met |
-| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 | tt, sample 9 | met |
-| worst output sample error, offset included (`function`) | at most 10 mV | 4.31 mV | ff_cold | met |
-| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.75 mV | tt, sample 8 | met |
-| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.046 % | ff_hot | met |
-| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.3 dBc | ss_hot | met |
-| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.71 ns (largest 3.78) | ff_hot | met |
-| amplify-loop phase margin (`phase_margin`) | at least 60 deg | 75.7 deg | ff_cold | met |
-| reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 62.4 deg | ss_cold | met |
-| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.029 V | ff_cold | met |
+| gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9983 | tt | met |
+| closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9978 | ss_hot | met |
+| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 | tt, sample 3 | met |
+| worst output sample error, offset included (`function`) | at most 10 mV | 4.08 mV | ff_cold | met |
+| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.63 mV | tt, sample 4 | met |
+| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.0080 % | ss_cold | met |
+| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.6 dBc | ss_hot | met |
+| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.72 ns (largest 3.79) | ff_hot | met |
+| amplify-loop phase margin (`phase_margin`) | at least 60 deg | 73.9 deg | ff_cold | met |
+| reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 60.9 deg | ss_cold | met |
+| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.035 V | ff_cold | met |
 | OTA open-loop gain, 0.6 to 1.2 V (`ota_gain`) | at least 60 dB | 64.2 dB | ss_hot | met |
-| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.739 mW | tt | met |
-| input-referred noise, an estimate from .noise (`noise`, stretch) | at most 150 uV | 210 uV (least 112) | ff_hot | missed |
-| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`, recorded) | none | -62.4 dBc | tt | recorded |
-| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`, recorded) | none | -65.1 dBc | tt | recorded |
+| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.742 mW | tt | met |
+| first sample after a 20 us hold (`hold_release`, the project's own) | at most 10 mV | 0.55 mV | ff_hot | met |
+| input-referred noise, an estimate from .noise (`noise`, stretch) | at most 150 uV | 207 uV (least 112) | ff_hot | missed |
+| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`, recorded) | none | -69.6 dBc (tt -71.9) | ff_hot | recorded |
+| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`, recorded) | none | -88.3 dBc (tt -92.5) | ff_hot | recorded |
 | model agreement, model SFDR, controller bench, reset, slack and routing | | | | not built yet |
+
+Each drawn block also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in its own configuration,
+where its row is judged on the block alone, extracted (run F):
+
+| block | area | row | limit | worst | where |
+|---|---|---|---|---|---|
+| OTA (`signoff/ota.toml`) | 56.6 x 45.0 um, 2547 um2 | `ota_gain` | at least 60 dB | 64.15 dB | ss_hot |
+| bootswitch (`signoff/bootswitch.toml`) | 33.0 x 36.2 um, 1195 um2 | `bootstrap_stress` | at most 2.05 V | 2.034 V | ff_cold |
+| capacitor pair (`signoff/cappair.toml`) | 90.5 x 64.8 um, 5863 um2 | `cap_ratio` | 1.98 to 2.02 | 2.0003 | ff_cold |
+| | | `cap_ratio_mismatch` | 1.98 to 2.02 | 1.9993 to 2.0008 | tt, ten samples |
+
+![OTA layout](doc/layout_ota.png)
+![bootswitch layout](doc/layout_bootswitch.png)
+![capacitor pair layout](doc/layout_cappair.png)
+
+The three pictures are generated from the built GDS by `make layout-png` (`tools/layout_png.py`).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the `noise` bench adds, in power, the
 noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from `.noise`
-with the switches held. The bootswitch's HD2 and HD3 come from its held value alone, which includes
-its turn-off charge; in the stage the sample is taken earlier, on x, and the stage's SFDR is the figure that counts.
+with the switches held. The bootswitch's HD2 and HD3 come from its held value alone, read 20 ns after it opens, so
+they include its turn-off charge; in the stage the sample is taken earlier, on x, and the stage's SFDR is the
+figure that counts. HD3 lies at about 1 to 6 uV and is not resolved by the simulation (see `signoff/pending`). A
+plain transmission gate of the same on-resistance, sampled in the same bench, gives HD2 of -23 to -52 dBc and HD3
+of -26 to -45 dBc. The crossings of the ranges outside the five corners are recorded in `doc/crossings.md`.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45, xschem, Python 3 with NumPy, GNU make, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository; the project
+You need the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with NumPy, GNU make,
+the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository; the project
 needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
-Build the netlists and run the stage at the typical corner (the gain-of-2 step response from power-up):
+Build the netlists and the layouts, and run the stage at the typical corner (the gain-of-2 step response from
+power-up):
 
 ```
 make && signoff sim signoff/inslew.toml step --corner tt --samples 0
@@ -74,7 +100,10 @@ Run the tests (the spectrum script's own tests, then `signoff run` on every conf
 make check
 ```
 
-`.ci/run` installs what is missing, builds from source and runs `make check`.
+`.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit 0544672
+it took 13 min 23 s on 8 cores and 89 minutes of CPU time (run F). `make crossings` runs each block's shortest
+bench at the crossings of the ranges (outside CI, some 10 minutes), and `make layout-png` renders the layout
+pictures.
 
 ## Using the stage
 
@@ -106,8 +135,10 @@ amplify phase has parked Cs's bottom plate at vcm. The first output after power-
 |---|---|
 | `design/xschem` | leaf cells as xschem schematics, with symbols made from them by `make symbols`; `clkgen.sch` is typed out by `clkgen_sch.py` (`make clkgen-schematic`) |
 | `design/inslew.spice` | the hand-written top level (`scnet` switch network, `inslew` stage) |
+| `layout` | one Magic Tcl script a drawn block (`ota`, `bootswitch`, `cappair`), built by `make layout` into `build/layout` |
 | `benches` | ngspice decks, one a bench |
-| `tools` | `spectrum.py`, SFDR and harmonics of coherent samples |
-| `tests` | tests of the project's own measurement code; `tests/cases` holds their inputs |
-| `signoff` | sign-off configuration, the locked limits and the pending list |
-| `docs` | design review and design notes |
+| `tools` | `spectrum.py`, SFDR and harmonics of coherent samples; `layout_png.py`, the layout pictures |
+| `tests` | tests of the project's own measurement code; `tests/cases` holds their inputs, `tests/faults` the planted faults |
+| `signoff` | sign-off configurations (the stage, and each drawn block alone), the locked limits and the pending list |
+| `crossings` | configurations that add the crossings of the ranges to the corners, for `make crossings` |
+| `doc` | the design review table (`design_review.rst`), the design notes, the crossings and the layout pictures |

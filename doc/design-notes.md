@@ -1,0 +1,212 @@
+# Design notes
+
+Each note is a design failure met while building the stage, with its cause and its fix. Figures come from
+`signoff sim signoff/inslew.toml BENCH --corner ...` on the schematic unless a note says otherwise; a note on a
+drawn block names the configuration whose run gave it.
+
+## Switches
+
+**Transmission gates barely conduct at ss_cold.** Passing 0.9 V from a 1.62 V drive at -40 C, a 10/0.15
+nfet_01v8_lvt with its body at vss measured 13.9 kohm, and a 10/0.35 pfet_01v8_lvt 2.5 kohm. The NMOS is nearly off
+there, so the PMOS carries mid-rail. The switches are repeated units (eight for bs to vcm, four each for x to out
+and f to out) instead of wider devices.
+
+**Output offset from the x-to-out gate.** Only the gate that opens at the fall of p1a puts charge on the frozen
+node x, and the output moves by that charge over Cf (1 mV a fC). With a 5/0.15 NMOS in each unit, the electrons of
+the NMOS outweighed the holes of the PMOS, and the offset reached 10.8 mV at ff_cold, over the 10 mV of the
+`function` row. A 3/0.15 NMOS balances the two channel charges better; the offset was then 4.5 mV at most over the
+five corners. (Both measured with four plain gates standing in for the bootswitch, with the `gain` bench.)
+
+## Bootstrapped switch
+
+**The kit's well diodes stop every transient.** The parasitic diode models pw2dn, pd2nw and ps2dn take their area
+in um2, but their series resistance of 900e-12 ohm is divided by that area, which leaves a few 1e-11 ohm. On any
+node with little DC conductance (a well at power-up, the cascode node) ngspice stopped with "timestep too small",
+and a floating anode rose 0.1 to 0.35 V above its cathode. A copy of the model without the series resistance runs.
+The isolated wells are therefore modelled by labelled, estimated junction capacitors, and the `stress` bench reads
+forward bias from the node voltages.
+
+**Bottom plate dipped at turn-on.** While the top plate of Cb shared its charge with the gate, the bottom plate
+floated and dipped about 0.13 V below vss, and the devices around it saw 2.13 V at ff, over the 2.05 V bar. The
+bottom-plate pull-down is now held on by a delayed ck_b made inside the cell, so the dip is 35 to 57 mV.
+
+**Short from in to vss at turn-off.** The NMOS from in to the bottom plate and the bottom-plate pull-down were on
+together while the gate fell, which pulled the held value down by 74 mV and kicked vin. Delaying the pull-down
+reduced the error on the held value only in part (to -60 to -97 mV in the switch's own test deck), because most of
+the charge leaves through the gate path. In the stage this does not reach the output, since the sample is taken
+on x at the earlier fall of p1a, but it shows in the `bootlin` figures.
+
+**Edge kicks at the full supply.** With the stress row at 2.040 V at ff_hot, the worst devices were not the main
+switch (1.77 V) but those across the whole 1.98 V supply, pushed over it by edges. Three causes were found and
+mended: a pull-up of x whose channel let the rising ck kick x 0.13 V above vdd (its gate is on g, and it is
+shorter and lvt); a fast fall of the main switch's body that coupled g 28 mV below vss through the gate-to-body
+capacitance (a slower delayed ck_b, a smaller body pull-down and 35 fF on the body node); and a late bottom-plate
+clamp during the supply ramp that either let the bottom plate ride up with the top plate or yanked the top plate
+down (standard clamp, lvt delay inverter at L = 0.5 um, lvt gate pull-down so that g is held low early). The
+worst is now 2.029 V (ff_cold), set by the clock generator's p1s_b driver, which overshoots vdd by 40 to 50 mV
+just before it falls. Forward bias fell from 0.45 V to 0.25 V at most.
+
+**Boosted gate droops over a long sampling phase.** At ff_hot the gate fell from 2.61 V to 1.98 V in a 20 us hold
+with tsel low (`hold`), and by 0.58 V in the 1 us phases of the `settle` reference. The leak was MCH, the Cb charger:
+while the switch is on, its gate and its source are both at the boosted node, and as an lvt device it carried 0.45 uA
+there with 0.7 V across it. A standard pfet_01v8 of the same size carries 62 fA, and the gate now loses 2.4 mV in the
+20 us hold. The first sample after the hold was within 0.01 mV of the ones before it either way, because an lvt main
+switch still conducts with its gate at vdd, but a moving input would have seen its resistance rise. The `settle`
+figure at ff_hot fell from 0.046 % to 0.0007 %: it had been the long-phase reference's own droop. The cost is at
+power-up: a standard MCH conducts later in the supply ramp, and its source junction goes 0.52 to 0.73 V forward
+there (0.25 V with the lvt device); after the ramp every junction stays within 0.28 V (`stress_alone` on the
+extraction, `vfwd_run_v`).
+
+**Boost ratio over 0.9.** The lighter gate node after these changes raised k to 0.902 at ss_cold with in = 0.75 V.
+Cb went from 14 to 13.4 um a side, which gives 0.895.
+
+**Delay inverter overshoot.** A weak, unloaded inverter for the delayed ck_b let the 100 ps clock edges kick its
+output to 2.2 V. It is now a minimum-length inverter loaded by a small MIM capacitor.
+
+**Floating cascode node and power-up forward bias.** The node between the gate cascode and its pull-down floated
+while the switch was on; a small PMOS now holds it at vdd. During the supply ramp the p+ to n-well junction of the
+Cb charging PMOS went 0.43 V forward; an lvt device, which conducts earlier in the ramp, brought it to about 0.3 V.
+
+## OTA and bias
+
+**PMOS sources on the common vbp.** A pfet_01v8 8/1 diode at 19 uA has a saturation voltage of 0.26 V at ss_hot,
+over the 0.17 V that lets the output reach 1.2 V at 1.62 V. The OTA makes its own source gate from a wide diode at
+a fifth of the current density, and does not use the vbp port; the clock generator still does.
+
+**Cascode references at long length.** Diodes at 1 to 4 um set vbcn to 1.42 V, which put the NMOS cascode in the
+triode region at out = 0.6 V (37 to 52 dB of gain). The reference diodes now have the cascodes' own length.
+
+**Gain at out = 1.2 V.** With the PMOS source at its knee the gain was 61.1 to 61.7 dB at ss_hot and at ff_hot with
+1.62 V. A cascode of twice the width and a slightly wider vbcp diode gave 64.2 and 63.8 dB, at the cost of about
+2.5 degrees of reset-loop margin at ss_cold.
+
+**Fixtures for x in the amplify loop.** A 1 GH inductor from out to x gives x its DC level without loading the
+loop, but a transient through it stopped with "timestep too small" at ff_cold, and a 1 Tohm resistor let the
+leakage at x pull the output level off by tenths of a volt. A 1 Gohm resistor serves both the AC margins (its
+corner with Cf is 160 Hz) and the step that cross-checks them; the margins did not move.
+
+**Fixtures that loaded the circuit.** In `ota`, a 1 MH feedback inductor was 6 Mohm at 1 Hz against an output
+resistance of about 3 Mohm; it is 1 GH read at 10 Hz. In `loop`, the two networks shared their 50 ohm sources and
+coupled by about 1.3 degrees; each now has its own.
+
+## Clock generator
+
+**No-bias detector failed during the ramp.** A standard 0.42/8 pull-up could not lift its node during a 200 ns
+supply ramp, so "bias present" read true up to about 1.1 V of supply. An lvt 0.42/4 pull-up, a MIM capacitor from
+the node to vdd and an 8/1 pull-down at vbn fixed it.
+
+**Gap spread too large.** The first chains gave 2.53 to 4.72 ns over the corners. At ss_cold the threshold sum of
+standard devices is close to the supply, so the inverters after the slow ramps were very slow. lvt inverters
+there, twice the current and capacitance, and one stage fewer gave 2.73 to 3.80 ns.
+
+**PMOS drain and source swapped.** The first schematic placed every pfet with the nfet's pin offsets. It made no
+electrical difference and was corrected.
+
+## Benches
+
+**Bias current above the supply at power-up.** An ideal 19 uA source pushed the ibias node to 0.78 V while the
+supply was still at 0 V. In `step` the bench current ramps with the supply.
+
+**CI's CPU time with the drawn blocks.** The extracted OTA has 95 devices where its schematic has 13 (every finger
+and dummy is a device), and the whole-stage transients took 45 % longer; the four configurations came to 117
+core-minutes against a cap of 100. Most of it was fixed step bounds over quiet stretches: `clk` ran at 50 ps, `step`
+and `gain` at 0.2 ns, and the `settle` reference ran two warm-up microseconds it did not need. `clk` now bounds the
+step at 200 ps and `step` and `gain` at 1 ns, which moved the gaps by under 10 ps and the samples by under 30 uV,
+and the reference parks bs in a short p2 before its two long phases. `.ci/run` then took 89 core-minutes. KLU was
+tried on `sfdr` and was no faster; it moved the SFDR at ss_cold from 82.9 to 79.2 dBc, a reminder that this figure
+rests on the solver (DR15).
+
+**Noise terms added as if independent.** The first `noise` bench integrated the noise of x and of Cs's bottom
+plate apart and added them in power, which gave 205 to 291 uV. The two are correlated through Cs (above the OTA's
+bandwidth the bottom plate moves with x), and the frozen charge sees 1.5 vx - vbs; read as one combination
+through a noiseless readout, the estimate became 112 to 210 uV over the five corners.
+
+**Noise analysis without an input.** `.noise` aborts unless its input source has an AC value; the input source of
+`noise` now has one.
+
+**`bootlin` measured the solver.** Its held samples scattered by about 0.2 mV around a fitted sine, and HD2 moved
+from -62 to -78 dBc with the time step, the read time and the integration method. Two causes were found. The samples
+were read 1.5 ns after the p1s fall, while the main switch's body was still being pulled to vss, which moves the held
+value by another 14 mV over 1 to 2 ns. And the turn-off moves some 140 fC through the switch, while ngspice's default
+charge tolerance (chgtol) is 10 fC: where the time points fell decided about 0.2 fC of it. The bench now holds each
+sample for 20 ns before it is read, runs at chgtol = 1e-17 C and abstol = 1e-14 A, and writes twelve digits. At tt
+HD2 is -70.70 dBc, and -70.75 dBc with reltol, vntol and chgtol ten times tighter and a 100 ps step bound; on the
+extracted switch -71.93 and -71.83 dBc. HD3, at 0.2 to 4 uV, moved by 10 dB on the schematic and by 16 dB extracted
+(-92.5 to -108.6 dBc), and is not resolved by these runs. An abstol ten times tighter stopped the run on
+a too-small time step.
+
+**A plain gate of the same resistance.** To match the switch's 57.6 ohm at 0.9 V and tt, a transmission gate needs
+a 124/0.15 lvt NMOS and a 248/0.35 lvt PMOS (112 ohm at 0.75 V, 39 ohm at 1.05 V, against 57.5 and 57.8 ohm for the
+bootstrapped switch). Its channel charge is as large as a good part of Cs's and follows the input, so its held value
+reads a 0.45 Vpp sine for a 0.3 Vpp input, with HD2 at -25.8 dBc and HD3 at -38.6 dBc at tt (`bootlin`, tgate_
+figures). The bootstrapped switch's constant gate drive gives a pedestal that is nearly linear in the input (a held
+gain of 0.969) and HD2 45 dB lower.
+
+## Stage
+
+**The output leaves its level in the open-loop gap.** When p1 and p1s open together, the main switch's turn-off
+charge moves bs by about 43 mV, and another 14 mV as its body falls; x follows through Cs, and the OTA, open between
+the p1a fall and the p2 rise, drives out 160 to 270 mV away from vcm (`gain`, `gap_excursion_mv`). The charge
+frozen on x is not affected, and every settling and gain row keeps its margin. Halving the main switch would halve
+the excursion but lower Cpar and push k over 0.9, which the stress row cannot afford at ff, so it was not done.
+
+## Layout
+
+**OTA fingers off centre.** A generator finger with its gate contact on one end only is centred on its bounding box,
+not on its diffusion (0.155 um for the nfets, 0.18 um for the pfets), so alternating fingers of a pair came out
+misaligned and broke local-interconnect, metal1 and poly spacing. The script shifts each finger by that offset.
+
+**OTA latch-up rule.** The 15 um PMOS source fingers had an n-tap on one side only, 15.5 um from their far ends against
+the 15 um of rule LU.3. A second n-tap bar runs under the source row.
+
+**M11 split into narrower fingers.** Splitting M11 into 4 x 9.5 um fingers cut the OTA current from 307 to 297 uA and
+moved the gain by 1 dB, because the models depend on the width of a finger and the mirror no longer matched M3 and
+M4. M11 keeps its 2 x 19 um fingers in a taller slot of its own.
+
+**Folding nodes carry ten times their estimate.** The drawn OTA gives 95 and 99 fF on f1 and f2 and 101 fF on pb,
+against 10 fF each in the estimates, mostly inside the devices (drain strips beside source strips, buses over the
+gates). The OTA's unity-gain frequency into 1 pF fell from 224 to 206 MHz at tt, and the worst margins from 75.7
+to 73.9 degrees (amplify) and from 62.4 to 60.9 degrees (reset), both still inside their rows.
+
+**Capacitor pair routing.** With x's trunks in the gaps between the columns, bs and f cannot both reach their bottom
+plates on metal3 without crossing, so the f rails run on metal2 with a via2 at each Cf unit; no bs or f wire lies
+under x's metal. Magic needs 1.34 um from a MIM to unrelated metal3, which set the 3.2 um gap of the joiners.
+
+**MIM units read 4.8 % high.** Magic's extraction adds the metal4 top-plate contact over each unit's own metal3 plate,
+about 12 fF a unit, which the MIM model already holds. Cs and Cf read 2.096 and 1.048 pF and their ratio is unchanged
+(2.0002 at tt, `signoff run signoff/cappair.toml`); the same count puts 16.7 fF across Cb in the bootswitch.
+
+**Bootswitch metal3 near the MIMs.** Via3 pads and the out lead sat within 1.34 um of a MIM (capm.2b_a, capm.11), and
+CD too close to CBM; the pads, the out lead and CD moved clear.
+
+**Bootswitch x kicked below cb at turn-off.** x's track ran 0.4 um beside the g trunk for 18 um (1.8 fF); the falling
+g pulled x to 0.15 V while cb was still at 0.61 V, 0.46 V forward, and MTG saw 2.011 V at tt. x moved away from g
+behind a vdd shield on metal2 (0.52 fF), which gives 0.25 V and 1.888 V.
+
+**Bootswitch stress rests on its parasitics.** Without the estimated capacitors the schematic misses the stress row at
+ff (2.061 V at ff_cold, MTG), because a lighter g and ct raise k. The drawn switch meets it (2.034 V at ff_cold,
+`signoff run signoff/bootswitch.toml`) with the extracted parasitics on g and ct, 16 mV inside the bar; k is 0.894 at
+most (ss_cold, in = 0.75 V).
+
+## Extraction against the estimates
+
+The wire loads and junction estimates of the schematics were removed when the blocks were drawn, so the extraction
+is the only source of these capacitances now. The table compares them (fF, `signoff extract` of each configuration;
+bootswitch figures to vss and vdd together).
+
+| net | estimate | extracted |
+|---|---|---|
+| OTA f1, f2 | 10, 10 | 95, 99 |
+| OTA d1, out, pb, tail | 8, 5, 10, 5 | 32, 25, 101, 25 |
+| pair x, bs, f to vss | 20, 60, 35 | 17.0, 27.6, 21.1 |
+| bootswitch g (wire) | 6 | 5.5 to the rails, 11.9 in all |
+| bootswitch ct (well and wire) | 14 | 6.5 to the rails |
+| bootswitch cb (well and wire) | 22 | 12.9 to the rails |
+| bootswitch bm (well) | 20 | 9.1 to the rails |
+| bootswitch m (well) | 8 | 7.1 to the rails |
+
+Magic's sky130A technology counts 120 aF/um2 for a p-well over deep n-well and for an n-well over substrate, with no
+sidewall. The kit's junction models give 382 aF/um2 and 0.37 fF/um for the first and 90 aF/um2 and 0.58 fF/um for
+the second, which for the drawn wells is about 26, 20, 13 and 15 fF (bm, cb, m, ct) against the 6.0, 5.2, 3.6 and
+3.4 fF extracted. The signed-off netlist therefore carries about a quarter of the wells' junction capacitance. Less
+capacitance on ct's n-well raises k, so the stress figure is on the pessimistic side.
