@@ -23,8 +23,9 @@ five corners. (Both measured with four plain gates standing in for the bootswitc
 in um2, but their series resistance of 900e-12 ohm is divided by that area, which leaves a few 1e-11 ohm. On any
 node with little DC conductance (a well at power-up, the cascode node) ngspice stopped with "timestep too small",
 and a floating anode rose 0.1 to 0.35 V above its cathode. A copy of the model without the series resistance runs.
-The isolated wells are therefore modelled by labelled, estimated junction capacitors, and the `stress` bench reads
-forward bias from the node voltages.
+The isolated wells were therefore modelled by labelled, estimated junction capacitors until the switch was drawn;
+its extraction now gives the wells' capacitance (see "Extraction against the estimates"), and the `stress` benches
+read forward bias from the node voltages.
 
 **Bottom plate dipped at turn-on.** While the top plate of Cb shared its charge with the gate, the bottom plate
 floated and dipped about 0.13 V below vss, and the devices around it saw 2.13 V at ff, over the 2.05 V bar. The
