@@ -113,7 +113,7 @@ class BadInputs(unittest.TestCase):
         self.refused(CASES / "garbled.txt", "is not a number")
 
     def test_two_columns(self):
-        self.refused(CASES / "two_columns.txt", "expected 1 fields, found 2")
+        self.refused(CASES / "two_columns.txt", "expected 1 field, found 2")
 
     def test_one_column_read_as_two(self):
         self.refused(CASES / "short_63.txt", "expected 2 fields, found 1", extra=("--column", "2"))

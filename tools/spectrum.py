@@ -22,9 +22,9 @@ def read_samples(path, count, column=1):
         words = line.split()
         if not words:
             continue
-        # one sample a line, or wrdata's index and value
+        # one sample a line, or wrdata's scale and value
         if len(words) != column:
-            raise SpectrumError(f"{path}:{number}: expected {column} fields, found {len(words)}")
+            raise SpectrumError(f"{path}:{number}: expected {column} field{'s' if column > 1 else ''}, found {len(words)}")
         word = words[column - 1]
         try:
             value = float(word)

@@ -11,9 +11,10 @@ Every NMOS that meets g or ct sits in its own isolated p-well over deep n-well a
 MCL and MBO are driven by ckd_b, ck inverted and delayed inside the cell (MDP, MDN, CD): at turn-off g's pull-down
 acts first, then MCL pulls cb and MBO pulls the main switch's body to vss; at turn-on MCL holds cb at vss while ct shares
 its charge with g, so cb does not dip below vss, and MBO holds the body until g is up.
-Margin (stress within 2.0 V at 1.98 V): the edges' kicks are kept inside the rails by slow, narrow drivers of x (MXD)
-and g (MTG) at turn-on, by hold capacitors on m and bm, and by a large CD on ckd_b. Forward bias within 0.3 V: a strong
-MCH refills Cb while ckd_b rises slowly, and MDP, MGD, MXU are lvt so that ckd_b, g and x follow the supply ramp early.
+Margin (stress within 2.05 V at 1.98 V): the edges' kicks are kept near the rails by slow, narrow drivers of x (MXD)
+and g (MTG) at turn-on, by hold capacitors on m and bm, and by a large CD on ckd_b. Forward bias within 0.3 V once the
+supply is up: a strong MCH refills Cb while ckd_b rises slowly, and MDP, MGD, MXU are lvt so that ckd_b, g and x follow
+the supply ramp early. MCH itself is standard Vt, so during the ramp its source junction goes up to 0.72 V forward.
 No junction diodes are drawn in the schematic: the kit diode models (pw2dn, pd2nw) divide rs = 900e-12 by their area,
 about 3e-11 ohm here, and every transient with them stops on a too-small time step during the supply ramp. The wells'
 capacitance comes from the layout's extraction, and the stress bench reads every junction's forward bias from node voltages.} 40 -1050 0 0 0.2 0.2 {}
