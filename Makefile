@@ -13,9 +13,9 @@ DRAWN := ota bootswitch cappair
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-png crossings symbols clkgen-schematic test signoff check clean
+.PHONY: all netlists layout cosim layout-png plots model-records model-convergence crossings symbols clkgen-schematic tmc flow test signoff check clean
 
-all: netlists layout
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -35,9 +35,37 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
 
+# tmctl for the tm bench's d_cosim, compiled by Icarus; the deck reads it as $ROOT/build/cosim/tmctl_cosim.vvp
+COSIM := build/cosim/tmctl_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): benches/tmctl_cosim.sv rtl/tmctl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ benches/tmctl_cosim.sv rtl/tmctl.sv
+
 # render the committed pictures of the drawn blocks (doc/layout_CELL.png) from the built GDS
 layout-png: $(LAYOUTS)
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+# the datasheet's main curves (doc/plot_*.png) at tt: the decks in plots/ and the stage's sfdr and bootlin benches,
+# run through plots/plots.toml, then drawn by tools/plots.py; matplotlib is installed where it is missing
+PLOT_BENCHES := plot_step sfdr plot_ota plot_loop plot_clk bootlin
+
+plots: netlists layout
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install matplotlib
+	for bench in $(PLOT_BENCHES); do signoff sim plots/plots.toml $$bench --corner tt --samples 0 || exit 1; done
+	$(PYTHON) tools/plots.py build/signoff doc
+
+# long records on the model (outside CI): its parameters at every corner from the model bench's blocks, then a
+# 4096-point spectrum and a slow ramp through the input range; the table goes to doc/model-records.md
+model-records: netlists layout
+	MODEL_BLOCKS_ONLY=1 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+	$(PYTHON) model/records.py build/signoff/inslew.sim.model/spec/model doc/model-records.md
+
+# the model bench's convergence run (design review DR15): its transistor stage at ten times tighter tolerances
+model-convergence: netlists layout
+	MODEL_TIGHTEN=10 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 
 # each block's shortest bench once at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := x_ss_cold,x_ff_hot_low,x_ss_hot_high,x_ss_rc_low,x_ff_rc_high
@@ -63,13 +91,21 @@ design/xschem/%.sym: design/xschem/%.sch
 clkgen-schematic:
 	$(PYTHON) design/xschem/clkgen_sch.py design/xschem/clkgen.sch
 
+# the controller's bench and reset test, as signoff runs them (bench tmc); work in build/tmc
+tmc:
+	sh tb/tmc.sh
+
+# the controller through the stock OpenROAD flow, as signoff runs it (bench flow); work in build/flow
+flow:
+	flow/run.sh build/flow
+
 test: netlists
 	$(PYTHON) tests/run.py
 
 # sign off every configuration; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -20,10 +20,15 @@ ratin_r mid atest_in_r 50
 ibias_a vdd ibias_a 19u
 rbias_a vdd ibias_a 10meg
 xbias_a ibias_a vbn_a vbcn_a vbcp_a vbp_a vdd vss bias
-xnet_a vin_a vcm_a atest_in_a x_a out_a atest_out_a off on off on off on off on on off off on vdd vss scnet
+xnet_a vin_a vcm_a atest_in_a x_a out_a atest_out_a off on off on off on off on on off aten_a aten_b_a vdd vss scnet
 xota_a vcm_a x_a ota_a vbn_a vbcn_a vbcp_a vbp_a vdd vss ota
 xload_a out_a vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 ratout_a atest_out_a vcm_a 1meg
+* test mode: aten, and the tester's 50 pF pin on atest_out, both switched in only for their own runs
+vaten_a aten_a 0 0
+vaten_b_a aten_b_a 0 {vdd}
+cpin_a atest_out_a 0 0
+.csparam vdd_level={vdd}
 cw_vbn_a vbn_a vss 20f
 cw_vbcn_a vbcn_a vss 20f
 cw_vbcp_a vbcp_a vss 20f
@@ -112,6 +117,47 @@ foreach level 0.6 0.9 1.2
   echo "fc_mhz = $&fc_mhz"
   echo "loop_gain_db = $&t0_db"
 end
+
+* amplify loop in test mode at levels A and B: aten on, the 50 pF pin on out through the aten gate
+alter vaten_a dc = $&vdd_level
+alter vaten_b_a dc = 0
+alter cpin_a capacitance = 50p
+alter ratout_a resistance = 1e15
+foreach level 0.6 1.2
+  alter vshift_a dc = $level - 0.9
+  alter vt_a acmag = 1
+  alter it_a acmag = 0
+  ac dec 50 1k 10g
+  let va = v(out_a)
+  let ia = vt_a#branch
+  set vplot = $curplot
+  alter vt_a acmag = 0
+  alter it_a acmag = 1
+  ac dec 50 1k 10g
+  let t_a = -1 / (1 - 1 / (2 * ({$vplot}.ia * v(out_a) - {$vplot}.va * vt_a#branch) + {$vplot}.va + vt_a#branch))
+  let tdb_a = db(t_a)
+  let tph_a = 180 / pi * cph(t_a)
+  meas ac fc_aten when tdb_a=0 fall=1
+  meas ac ph_aten_c find tph_a when tdb_a=0 fall=1
+  let pm_aten = 180 + ph_aten_c
+  let fc_aten_mhz = fc_aten / 1e6
+  echo "pm_aten_deg = $&pm_aten"
+  echo "fc_aten_mhz = $&fc_aten_mhz"
+  * past the pin's zero the gain flattens a few dB under 0 dB: a later fall through 0 dB is judged too
+  meas ac plateau_aten_db max tdb_a from=10meg to=100meg
+  meas ac fc_aten_last when tdb_a=0 fall=last
+  if fc_aten_last > fc_aten
+    meas ac ph_aten_last find tph_a when tdb_a=0 fall=last
+    let pm_aten = 180 + ph_aten_last
+    let fc_aten_mhz = fc_aten_last / 1e6
+    echo "pm_aten_deg = $&pm_aten"
+    echo "fc_aten_mhz = $&fc_aten_mhz"
+  end
+end
+alter vaten_a dc = 0
+alter vaten_b_a dc = $&vdd_level
+alter cpin_a capacitance = 0
+alter ratout_a resistance = 1meg
 
 * step response of both networks, amplify at out = 0.9 V; x is the reset loop's settled node
 * (out itself carries the drop across the x-to-out gate while Cs and Cf charge)
