@@ -1,0 +1,78 @@
+* plot step: the stage's output over a staircase of the input range, written out for the datasheet
+.include ../design/inslew.spice
+
+* supply ramp and references, as in benches/step.sp
+vsup vdd 0 pwl(0 0 1u {vdd})
+vvss vss 0 0
+vcm_src vcm_s 0 pwl(0 0 1u 0.9)
+rcm vcm_s vcm 50
+ibias vdd ibias pwl(0 0 1u 19u)
+rbias vdd ibias 10meg
+
+* clock after the supply: high is the p1 group, low is p2
+vclk clk_s 0 pulse(0 {vdd} 2u 1n 1n 49n 100n)
+rclk clk_s clk 50
+
+* staircase of 8 levels over 0.75 to 1.05 V, two samples each, changing in p2
+vin_src vin_s 0 pwl(0 0 1u 0.75
++ 3.06u 0.75 3.061u 0.792857
++ 3.26u 0.792857 3.261u 0.835714
++ 3.46u 0.835714 3.461u 0.878571
++ 3.66u 0.878571 3.661u 0.921429
++ 3.86u 0.921429 3.861u 0.964286
++ 4.06u 0.964286 4.061u 1.007143
++ 4.26u 1.007143 4.261u 1.05)
+rin vin_s vin 50
+
+* test-mode controls idle
+vhold hold 0 0
+vtsel tsel 0 0
+vaten aten 0 0
+vatenb aten_b 0 pwl(0 0 1u {vdd})
+vatin atest_in 0 0
+cpin atest_out 0 50p
+
+xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
+
+* next stage: 1 pF of kit MIM
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.save v(out) v(vin) v(clk)
+* steps bounded at 1 ns as in benches/step.sp; only the staircase, from 2.8 us, is kept
+.tran 0.2n 4.6u 2.8u 1n uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+wrdata step.txt v(out) v(vin) v(clk)
+
+* the bench's own reading, for the plot to agree with: each sample at the clk rise that ends its p2
+let worst = 0
+let level = 0
+while level < 8
+  let vin_level = 0.75 + level * 0.3 / 7
+  let repeat = 0
+  while repeat < 2
+    let t_read = 3u + level * 200n + repeat * 100n
+    meas tran sample find v(out) at=$&t_read
+    let error = abs(sample - (0.9 + 2 * (vin_level - 0.9)))
+    if error > worst
+      let worst = error
+    end
+    if level = 0
+      let low = sample
+    end
+    if level = 7
+      let high = sample
+    end
+    let repeat = repeat + 1
+  end
+  let level = level + 1
+end
+let gain = (high - low) / 0.3
+let error_mv = worst * 1000
+print gain error_mv
+.endc
+.end

@@ -151,6 +151,54 @@ the p1a fall and the p2 rise, drives out 160 to 270 mV away from vcm (`gain`, `g
 frozen on x is not affected, and every settling and gain row keeps its margin. Halving the main switch would halve
 the excursion but lower Cpar and push k over 0.9, which the stress row cannot afford at ff, so it was not done.
 
+## Model
+
+**What sets the stage's SFDR.** The largest spur is HD2 at every corner. The recorded runs of run H (decks written
+for it, not committed; each is described here) split it up. The stage on a sine of 1 cycle in 64 samples, where the
+input barely moves between samples, gave HD2 of 2.5 uV at tt and 19.3 uV at ss_hot, against 12.0 and 39.5 uV on the
+sfdr bench's 4.84 MHz: the static part (the OTA's DC transfer and the amplify phase's settling) is a fifth of HD2 at
+tt and half at ss_hot, and the rest comes with the input's slope. A reset after each amplify level brings the output
+back within 0.2 uV by the next sampling instant, so no sample remembers the one before. An amplify step from a DC
+sample shows the settling: a fall leaves a slow tail (15 ns at tt, 8 ns at ss) of 9 uV at the read for a 0.43 V
+fall, 2.4 uV for 0.28 V and 0.5 uV for 0.13 V, and a rise under 0.3 uV, so the low half of the output range reads
+high. The sampling network with ideal phases, timed and shaped as the generator gives them, reproduces the stage's
+HD2 within 0.7 dB at tt (9.6 against 10.4 uV). In it, where amplify starts depends on the input's slope at
+sampling: Cs's bottom plate keeps moving for 1.2 to 1.7 ns after p1a opens, until p1s opens, and the OTA, open in
+the gap, carries that into its output, by -10.6 mV for each mV/ns at tt. That moves every fall, and with it the tail.
+The model carries these mechanisms, each with its parameters from a block run (its header gives the equations).
+
+**Three model attempts.** The agreement (`sfdr_delta_db`) moved as follows (run H, the transistor stage at the
+bench's settings):
+1. Tracking from a continuous 4.84 MHz sine through the switch with the OTA holding x, and the tail from DC steps:
+   4.8 dB at tt. The continuous block missed the clocked operation.
+2. Tracking and the start of amplify from the sampling network clocked by ideal 0.5 ns phases, the tail law from DC
+   steps: 5.8 dB at tt; the phases were shorter than the generator's (p1s opens 1.2 to 1.7 ns after p1a, not 0.5 ns).
+3. Phases timed and shaped from the generator at the corner, and the tail law fitted on the clocked network's own
+   reads: 2.2 to 2.7 dB at tt, 1.9 to 2.0 dB at ss_hot, 0.7 dB at ff_cold and 2.3 dB at ff_hot, but 4.0 to 6.5 dB at
+   ss_cold, where the model reads 86.6 dBc against 81.8 to 82.6 dBc. There the sampling network with ideal phases
+   itself gives 16.2 uV of HD2 against the stage's 24.3 uV, so what is missing at ss_cold lies in the interplay of
+   the real clock generator with the network, which no block that the model takes its parameters from holds.
+
+**A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
+(`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
+OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner. The model's gain curve comes from the
+OTA's DC transfer, so its SFDR moves with it: 91.6 to 71.9 dBc at tt and 79.3 to 62.3 dBc at ss_hot (run H, the model
+bench's blocks on the faulted bias cell).
+
+## Test mode
+
+**Reset-hold entry.** tmctl raises hold on the falling clk edge, and it reaches the generator 1.3 ns after clk
+crosses, so the p1 group drops and returns within about 2 ns, with no p2 in between (`tm`). The readings are not
+touched. The model filters a p1 low pulse shorter than 0.5 ns in the same way; it first took a sample there and put
+out at its gap level for 3.5 ns.
+
+**XSPICE and the time step.** With the controller as XSPICE logic in the run, ngspice's faster time-step setting
+(xtrtol = 7) read the bootswitch's largest terminal difference 7 mV low at ff_cold, where the stress margin is about
+15 mV. `tm` keeps ngspice's own setting, within 1 mV of a run at reltol 1e-5 with a 10 ns bound.
+
+**A missing logic object hangs the run.** Without the compiled controller, Icarus prints an error and ngspice waits
+for ever; the `tm` bench therefore has a 10 minute limit, and `make` builds the object (`make cosim`).
+
 ## Layout
 
 **OTA fingers off centre.** A generator finger with its gate contact on one end only is centred on its bounding box,
