@@ -38,6 +38,8 @@ xd vcm_s p1a p1a_b p1 p1_b p1s p1s_b p2 p2_b atest_in out_d vdd vss amp vin_dc=1
 
 .control
 set num_threads=1
+* the stage bench's tolerances (stage_sfdr): a spur of the read is a few uV
+option chgtol=1e-17 abstol=1e-14
 save v(out_a) v(out_b) v(out_c) v(out_d)
 tran 0.1n 400n 0 0.2n
 linearize v(out_a) v(out_b) v(out_c) v(out_d)

@@ -33,9 +33,9 @@ STEP_FINAL = 399.0
 CLK_FALL = 50.0
 CLK_RISE = 100.0
 HALF_EDGE = 0.5
-# track_clocked: periods simulated and skipped
-TRACK_PERIODS = 26
-TRACK_WARMUP = 2
+# track_clocked: periods simulated and skipped; 64 periods read, the stage's record (31 cycles, coherent)
+TRACK_PERIODS = 68
+TRACK_WARMUP = 4
 
 # transistor stage: tolerances (those of the [spice] options, and the deck's own charge tolerance) and step bound,
 # each divided by --tighten; abstol stays at 1e-14, since at 1e-15 ngspice stops with "timestep too small"
@@ -158,11 +158,12 @@ def block_params(workdir):
     starts = at(out, periods + p2_start)
     params["gap0"], params["gap1"], params["gap_s"] = fit.plane(held - VCM, slope, starts - out_p1)
 
-    # the slow tail at the read, against the fall from where amplify starts to the settled output
+    # the slow tail at the read, against the fall from where amplify starts to the settled output and the square of the
+    # input slope at sampling (the input's move after the p1a fall, which the open-loop OTA carries in the gap)
     settled = np.array([fit.settled(coefficients, params["g0"], params["vos"], params["ib"], VCM, v) for v in held])
-    k2, k3 = fit.tail_law(starts - settled, at(out, periods + CLK_RISE) - settled, held - VCM, slope)
+    k2, k3, ks = fit.tail_law(starts - settled, at(out, periods + CLK_RISE) - settled, held - VCM, slope)
     grown = math.exp((CLK_RISE - p2_start) / params["tau_tail"])
-    params["k2_tail"], params["k3_tail"] = k2 * grown, k3 * grown
+    params["k2_tail"], params["k3_tail"], params["ks_tail"] = k2 * grown, k3 * grown, ks * grown
     return params
 
 

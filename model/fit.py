@@ -137,19 +137,19 @@ def settled(coefficients, g0, vos, ib, vcm, vs):
 
 
 def tail_law(falls, residuals, u, slope):
-    """k2 and k3 of residual = k0 + ku u + ks s + (k2 F^2 + k3 F^3 where F > 0), least squares
+    """k2, k3 and ks of residual = k0 + ku u + kv s + (k2 F^2 + k3 F^3 where F > 0) + ks s^2, least squares
 
-    k0, ku and ks, an offset, a gain and a delay left by the static terms, are fitted so as not to bias the rest,
-    and dropped."""
+    F is the fall from where amplify starts to the settled output, s the input slope at sampling (V/ns). k0, ku and kv,
+    an offset, a gain and a delay left by the static terms, are fitted so as not to bias the rest, and dropped."""
     falls, residuals, u, slope = _checked("tail_law", falls, residuals, u, slope)
     if np.count_nonzero(falls > 0) < 5:
         raise FitError("tail_law: fewer than five falls")
     rising = np.maximum(falls, 0.0)
-    basis = np.column_stack([np.ones_like(falls), u, slope, rising ** 2, rising ** 3])
+    basis = np.column_stack([np.ones_like(falls), u, slope, rising ** 2, rising ** 3, slope ** 2])
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise FitError("tail_law: the falls do not spread")
     terms, *_ = np.linalg.lstsq(basis, residuals, rcond=None)
-    return float(terms[3]), float(terms[4])
+    return float(terms[3]), float(terms[4]), float(terms[5])
 
 
 def write_params(path, params):

@@ -12,8 +12,9 @@
 //        After the gap the output starts from out_p1 + gap0 + gap1 (vs - vcm) + gap_s s (the input keeps moving
 //        Cs's bottom plate after the p1a fall, and the open-loop OTA carries that), slews at sr_rise or sr_fall toward
 //        the settled value and settles with one time constant tau_s once the distance is below sr tau_s. A fall of
-//        F volts from the start leaves a slow tail (k2_tail F^2 + k3_tail F^3) exp(-t / tau_tail), t from the
-//        start of amplify: the folded cascode's recovery from a falling slew, which sets the residual at the read.
+//        F volts from the start leaves a slow tail (k2_tail F^2 + k3_tail F^3 + ks_tail s^2) exp(-t / tau_tail), t
+//        from the start of amplify: the folded cascode's recovery from a falling slew, and from the OTA's open-loop
+//        excursion in the gap, which follows the input's move after the p1a fall; it sets the residual at the read.
 //   clk rise: out is valid, and holds until the gap has passed; then it returns to out_p1.
 // tsel is latched while p2 is on and selects atest_in in place of vin. atest_out follows out while aten is high.
 // Parameters: typical values below; +inslew_params=FILE reads "name value" lines over them at time 0.
@@ -49,6 +50,7 @@ module inslew_model (
   real tau_s = 1.5;       // settling time constant of the amplify loop, ns
   real k2_tail = 0.0;     // slow tail after a fall F: (k2_tail F^2 + k3_tail F^3), V
   real k3_tail = 0.0;
+  real ks_tail = 0.0;     // and from the input slope s at sampling: ks_tail s^2, V / (V/ns)^2
   real tau_tail = 15.0;   // its time constant, ns
   real t_gap = 4.5;       // from the clk fall to the start of amplify, ns
 
@@ -104,6 +106,7 @@ module inslew_model (
     else if (name == "tau_s") tau_s = value;
     else if (name == "k2_tail") k2_tail = value;
     else if (name == "k3_tail") k3_tail = value;
+    else if (name == "ks_tail") ks_tail = value;
     else if (name == "tau_tail") tau_tail = value;
     else if (name == "t_gap") t_gap = value;
     else return 1'b0;
@@ -165,7 +168,7 @@ module inslew_model (
       out_0 = out_p1 + gap0 + gap1 * (vs - vcm) + gap_s * s_fall;
       out_f = out_settled(vs, vcm);
       f = (out_0 > out_f) ? out_0 - out_f : 0.0;
-      a_tail = f * f * (k2_tail + k3_tail * f);
+      a_tail = f * f * (k2_tail + k3_tail * f) + ks_tail * s_fall * s_fall;
       t_p2 = t_fall + t_gap;
       amplifying = 1'b1;
     end

@@ -1,4 +1,6 @@
 * track_clocked: the sampling network's tracking of the 4.84 MHz sine in its clocked operation at 10 MS/s
+* The record is the stage_sfdr one: 31 cycles in 64 periods after 4 warm-up periods, so that a fit over it is
+* coherent; charge tolerance and step bound are the stage's.
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
@@ -30,8 +32,11 @@ ratout atest_out vss 1meg
 
 .control
 set num_threads=1
+* the stage bench's charge tolerance (stage_sfdr): a spur of the read is a few uV. abstol stays at ngspice's
+* 1e-12: at the stage's 1e-14 the ideal phase sources stopped the run at ff_cold ("timestep too small").
+option chgtol=1e-17
 save v(vin_s) v(xnet.bs) v(x) v(out)
-tran 0.1n 2.66u 0 0.2n
+tran 0.1n 6.81u 0 1n
 * the waveforms on a 0.1 ns grid; model/bench.py reads them at each p1a fall and p2 rise
 linearize v(vin_s) v(xnet.bs) v(x) v(out)
 set source = $curplot

@@ -109,16 +109,18 @@ class Amplify(unittest.TestCase):
             fit.tail_tau(t, 20e-6 * np.exp(t / 15.0), 90, 120)
 
     def test_tail_law(self):
-        # samples of a sine: falls from where amplify starts, with an offset, a gain and a delay term on top
-        k = np.arange(24)
+        # samples of a sine: falls from where amplify starts, with an offset, a gain and a delay term on top, and a
+        # term in the square of the slope
+        k = np.arange(64)
         u = 0.15 * np.sin(2 * np.pi * 31 / 64 * k)
         s = 0.0045 * np.cos(2 * np.pi * 31 / 64 * k)
         falls = 0.17 - 2 * u - 10 * s
-        tail = np.where(falls > 0, 3e-5 * falls ** 2 - 4e-5 * falls ** 3, 0.0)
+        tail = np.where(falls > 0, 3e-5 * falls ** 2 - 4e-5 * falls ** 3, 0.0) + 0.8 * s ** 2
         for sign in (+1, -1):
-            k2, k3 = fit.tail_law(falls, 1e-4 + 2e-3 * u - 0.05 * s + sign * tail, u, s)
+            k2, k3, ks = fit.tail_law(falls, 1e-4 + 2e-3 * u - 0.05 * s + sign * tail, u, s)
             self.assertAlmostEqual(k2, sign * 3e-5, delta=1e-9)
             self.assertAlmostEqual(k3, sign * -4e-5, delta=1e-9)
+            self.assertAlmostEqual(ks, sign * 0.8, delta=1e-6)
         with self.assertRaises(fit.FitError):
             fit.tail_law(-np.abs(falls), tail, u, s)
 
