@@ -152,6 +152,30 @@ def tail_law(falls, residuals, u, slope):
     return float(terms[3]), float(terms[4]), float(terms[5])
 
 
+def corners(time, v, tol):
+    """Indices of the points of a waveform that a piecewise-linear copy keeps, within tol of every point
+
+    Greedy: from each kept point, the next is the last one that the straight line to it passes within tol of all
+    the points between. The first and last points are always kept."""
+    time, v = _checked("corners", time, v)
+    if len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise FitError("corners: time must rise through two or more points")
+    if not tol > 0:
+        raise FitError(f"corners: tolerance {tol}")
+    keep, i = [0], 0
+    while i < len(time) - 1:
+        j = i + 1
+        while j + 1 < len(time):
+            span = slice(i, j + 2)
+            line = v[i] + (v[j + 1] - v[i]) * (time[span] - time[i]) / (time[j + 1] - time[i])
+            if np.max(np.abs(line - v[span])) > tol:
+                break
+            j += 1
+        keep.append(j)
+        i = j
+    return keep
+
+
 def write_params(path, params):
     with open(path, "w") as stream:
         for name, value in params.items():

@@ -13,16 +13,10 @@ xbias ibias vbn vbcn vbcp vbp vdd vss bias
 xota vcm x out vbn vbcn vbcp vbp vdd vss ota
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* phases as the generator gives them, period 100 ns (ta, t1, ts, t2: p1a, p1 and p1s fall, p2 rises; w: widths;
-* e: edges; from clk_timing, set by model/bench.py)
-vp1a p1a 0 pulse({vdd} 0 {ta} {ea} {ea} {wa} 100n)
-vp1ab p1a_b 0 pulse(0 {vdd} {ta} {ea} {ea} {wa} 100n)
-vp1 p1 0 pulse({vdd} 0 {t1} {e1} {e1} {w1} 100n)
-vp1b p1_b 0 pulse(0 {vdd} {t1} {e1} {e1} {w1} 100n)
-vp1s p1s 0 pulse({vdd} 0 {ts} {es} {es} {ws} 100n)
-vp1sb p1s_b 0 pulse(0 {vdd} {ts} {es} {es} {ws} 100n)
-vp2 p2 0 pulse(0 {vdd} {t2} {e2} {e2} {w2} 100n)
-vp2b p2_b 0 pulse({vdd} 0 {t2} {e2} {e2} {w2} 100n)
+* the generator's eight phases as it gives them, one period recorded by clk_timing and repeated (phases.spice,
+* written by model/bench.py): their shapes and the skews between a phase and its complement move the sample and
+* the start of amplify with the input's slope
+.include phases.spice
 
 vin_src vin_s 0 sin(0.9 0.15 4.84375meg)
 rin vin_s vin 50
@@ -33,7 +27,7 @@ ratout atest_out vss 1meg
 .control
 set num_threads=1
 * the stage bench's charge tolerance (stage_sfdr): a spur of the read is a few uV. abstol stays at ngspice's
-* 1e-12: at the stage's 1e-14 the ideal phase sources stopped the run at ff_cold ("timestep too small").
+* 1e-12: at the stage's 1e-14 a phase source stopped the run at ff_cold ("timestep too small", with ramp phases).
 option chgtol=1e-17
 save v(vin_s) v(xnet.bs) v(x) v(out)
 tran 0.1n 6.81u 0 1n

@@ -174,3 +174,41 @@ class Params(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Corners(unittest.TestCase):
+    def test_trapezoid(self):
+        # a phase edge: low, a 0.2 ns ramp, high; on a 10 ps grid the corners are all that is kept
+        t = np.round(np.arange(0, 1.001, 0.01), 6)
+        v = np.clip((t - 0.3) / 0.2, 0.0, 1.0) * 1.8
+        keep = fit.corners(t, v, 1e-4)
+        self.assertEqual([round(float(t[k]), 6) for k in keep], [0.0, 0.3, 0.5, 1.0])
+
+    def test_tolerance_holds(self):
+        t = np.linspace(0, 1, 2001)
+        v = np.sin(2 * np.pi * t)
+        for tol in (1e-3, 2e-3):
+            keep = fit.corners(t, v, tol)
+            error = np.abs(np.interp(t, t[keep], v[keep]) - v).max()
+            self.assertLessEqual(error, tol)
+            self.assertGreater(error, tol / 4)
+        # on a smooth curve the count goes as one over the square root of the tolerance: a quarter keeps twice as many
+        ratio = len(fit.corners(t, v, 5e-4)) / len(fit.corners(t, v, 2e-3))
+        self.assertAlmostEqual(ratio, 2.0, delta=0.3)
+
+    def test_falling_edge(self):
+        t = np.round(np.arange(0, 1.001, 0.01), 6)
+        v = 1.8 - np.clip((t - 0.6) / 0.1, 0.0, 1.0) * 1.8
+        keep = fit.corners(t, v, 1e-4)
+        self.assertEqual([round(float(t[k]), 6) for k in keep], [0.0, 0.6, 0.7, 1.0])
+
+    def test_bad_input(self):
+        t = np.linspace(0, 1, 11)
+        with self.assertRaises(fit.FitError):
+            fit.corners(t[::-1], t, 1e-3)
+        with self.assertRaises(fit.FitError):
+            fit.corners(t, np.where(t > 0.5, np.nan, t), 1e-3)
+        with self.assertRaises(fit.FitError):
+            fit.corners(t, t[:5], 1e-3)
+        with self.assertRaises(fit.FitError):
+            fit.corners(t, t, 0.0)
