@@ -78,15 +78,15 @@ def spice(name, body, workdir, params=None):
     return text
 
 
-def columns(path, count):
-    """The vectors of a wrdata file written with wr_singlescale, after its scale column"""
+def columns(path, count, scale=False):
+    """The vectors of a wrdata file written with wr_singlescale, after its scale column (first, with scale)"""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}")
     if data.shape[1] != count + 1 or len(data) < 2 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected {count} vectors of finite numbers, found {data.shape[1] - 1}")
-    return [data[:, k] for k in range(1, count + 1)]
+    return [data[:, k] for k in range(0 if scale else 1, count + 1)]
 
 
 def printed(text, name):
@@ -116,7 +116,7 @@ def phases(timing):
 
 def phase_sources(workdir):
     """phases.spice: the eight phases of clk_timing's third period as sources repeating every 100 ns"""
-    t, *waves = columns(os.path.join(workdir, "phases.txt"), 1 + len(PHASES))
+    t, *waves = columns(os.path.join(workdir, "phases.txt"), len(PHASES), scale=True)
     t = t * 1e9
     first, last = (int(np.argmin(np.abs(t - edge))) for edge in PHASE_PERIOD)
     if abs(t[first] - PHASE_PERIOD[0]) > 1e-3 or abs(t[last] - PHASE_PERIOD[1]) > 1e-3:
