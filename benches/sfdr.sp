@@ -27,7 +27,9 @@ xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss insl
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out)
-.tran 0.2n 6.81u
+* steps bounded at 1 ns: against a 0.2 ns bound SFDR moved by 0.1 to 2.1 dB over the corners, 77.4 dBc at worst
+* (60 the limit); the model bench runs the stage at the tolerances that resolve its spurs
+.tran 0.2n 6.81u 0 1n
 
 .control
 run
