@@ -55,8 +55,9 @@ xload_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 + v(xpu.p1t) v(xpu.p1t_b) v(xpu.p2) v(xpu.p2_b)
 
 .control
-* steps bounded at 200 ps: a 50 ps bound moved the gaps by under 10 ps and took twice as long
-tran 50p 1260n 0 200p
+* steps bounded at 500 ps: a 200 ps bound moved the smallest gap by under 3 ps at every corner and took longer;
+* a 50 ps bound moved the gaps by under 10 ps against 200 ps
+tran 50p 1260n 0 500p
 
 * switch conduction at vdd/2: on = either device of the gate conducting, full = both
 let h = v(vdd)[0] / 2

@@ -38,8 +38,9 @@ xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss insl
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(vin)
-* steps bounded at 1 ns: a 0.2 ns bound moved the samples by under 30 uV and took a third longer
-.tran 0.2n 4.6u 0 1n uic
+* steps bounded at 2 ns: against a 1 ns bound the worst error moved by under 6 uV at every corner and the gain by
+* under 0.0001 at tt, and 1 ns took about a quarter longer; 0.2 ns moved the samples by under 30 uV against 1 ns
+.tran 0.2n 4.6u 0 2n uic
 
 .control
 run

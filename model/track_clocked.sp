@@ -1,6 +1,6 @@
 * track_clocked: the sampling network's tracking of the 4.84 MHz sine in its clocked operation at 10 MS/s
 * The record is the stage_sfdr one: 31 cycles in 64 periods after 4 warm-up periods, so that a fit over it is
-* coherent; charge tolerance and step bound are the stage's.
+* coherent; its step bound is the stage's.
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
@@ -26,9 +26,9 @@ ratout atest_out vss 1meg
 
 .control
 set num_threads=1
-* the stage bench's charge tolerance (stage_sfdr): a spur of the read is a few uV. abstol stays at ngspice's
-* 1e-12: at the stage's 1e-14 a phase source stopped the run at ff_cold ("timestep too small", with ramp phases).
-option chgtol=1e-17
+* ngspice's own charge and current tolerances: with the stage's chgtol of 1e-17 the read's HD2 moved by 0.02 uV
+* at ss_cold and 0.14 uV at ff_cold, and the run took 1.7 times as long; at the stage's abstol of 1e-14 a phase
+* source stopped the run at ff_cold ("timestep too small", with ramp phases)
 save v(vin_s) v(xnet.bs) v(x) v(out)
 tran 0.1n 6.81u 0 1n
 * the waveforms on a 0.1 ns grid; model/bench.py reads them at each p1a fall and p2 rise
