@@ -59,8 +59,10 @@ plots: netlists layout
 
 # long records on the model (outside CI): its parameters at every corner from the model bench's blocks, then a
 # 4096-point spectrum and a slow ramp through the input range; the table goes to doc/model-records.md
+# signoff sim exits 1 here, since the blocks alone print no row's figure; records.py fails for any corner whose
+# parameters the run did not write (the run empties its folder first)
 model-records: netlists layout
-	MODEL_BLOCKS_ONLY=1 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	$(PYTHON) model/records.py build/signoff/inslew.sim.model/spec/model doc/model-records.md
 
 # the model bench's convergence run (design review DR15): its transistor stage at ten times tighter tolerances

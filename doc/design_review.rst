@@ -22,7 +22,22 @@ Runs named in the tables:
   bootswitch at commit 0544672.
 - run E: ``signoff sim`` of ``hold`` at ff_hot at commit 2f4d2a2, from the schematics, once with the bootswitch of
   commit c35444d (lvt MCH, estimated junctions) and once as committed.
-- run F: ``.ci/run`` on a clean clone, timed (see DR24).
+- run F: ``.ci/run`` on a clean clone of commit 0544672, timed (see DR24).
+- run G: ``.ci/run`` on a clean clone of commit 81d087f with an empty HOME, timed (see DR24); the first with the
+  model, the controller, its flow and the test mode.
+- run H: the model's diagnosis, decks written for it and not committed (the design note "Model" describes each):
+  the stage on a slow sine, DC amplify steps, the sampling network with ideal, ramp, skewed and recorded phases,
+  the stage with the generator on a bias cell of its own, and the model bench's stage and network decks at looser
+  tolerances.
+- run I: ``signoff sim`` of ``model`` at each corner, at commit 3cca089 (as committed and with ``MODEL_TIGHTEN=10``,
+  the convergence run), and as committed at commits b05738d and 498eaec.
+- run J: ``signoff sim`` of ``settle`` and ``sfdr`` at each corner at commit 3cca089, with the decks' 0.2 ns step
+  bound and with the 1 ns bound that commit 81d087f took.
+- run K: the model bench's blocks (``MODEL_BLOCKS_ONLY=1``) at tt and ss_hot on a copy of commit b05738d with
+  ``tests/faults/bias_cascode_ref_wide.patch`` applied, and the model on their parameters.
+- run L: ``signoff sim`` of ``clk`` at a 500 ps step bound, ``step`` at 2 ns and ``sfdr`` at 2 ns at each corner,
+  at commit 81d087f, against run G.
+- run M: ``.ci/run`` on a clean clone of commit MCOMMIT with an empty HOME, timed (see DR24).
 
 First round: the plan
 ---------------------
@@ -95,8 +110,10 @@ First round: the plan
        the OTA's offset.
      - medium
      - The tester runs clk at 0.5 MHz or less; the stage's gain and offset come from levels A and B.
-     - a test-mode transient with a 50 pF pin at ss_cold; the tester procedure
-     - not built yet (the controller comes later)
+     - ``tm`` at every corner (the 50 pF pin, the tester clock at 0.5 MHz); ``loop`` with aten on; the tester
+       procedure in the datasheet
+     - untrimmed gain TMGAIN and offset TMOFFSET mV over the corners, each read at the end of a 1 us p2 through the
+       50 pF pin; amplify margin with aten on and the pin TMPM deg (run G)
    * - DR10
      - Settling budgeted as one pole with nominal capacitors misses at ss_hot; the reset residue was not in the
        budget or the reference.
@@ -147,8 +164,10 @@ First round: the plan
      - The clk polarity was not stated, so the model, the controller and the user could read out at the end of p1.
      - medium
      - clk high is the p1 group (sampling), clk low is p2; the output is valid at the rising clk edge that ends p2.
-     - every whole-stage bench reads at the clk rise; the model bench is not built yet
-     - stated in the README's port table and used by every bench; the model and controller are not built yet
+     - every whole-stage bench reads at the clk rise; the model bench reads the model and the transistors at the same
+       edge; the controller's bench reads 1 ns before it
+     - stated in the pin tables of the README and the datasheet; the model (``model_agreement`` met at every corner,
+       run I) and the controller (``logic_bench`` met, run G) follow it
 
 Second round: the first cut and the plan of the remaining work
 --------------------------------------------------------------
@@ -170,15 +189,23 @@ Second round: the first cut and the plan of the remaining work
      - The model bench writes ten digits and runs its transistor stage at tolerances where ten times tighter moves
        ``sfdr_delta_db`` by under 0.3 dB at every corner; the model carries the mechanism that sets the SFDR.
      - a recorded convergence run of the model bench; ``model_agreement`` at every corner
-     - not built yet (the model comes later)
+     - the stage's tolerances (reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-14, 1 ns bound) ten times tighter
+       moved the transistor SFDR by 0.010 (tt), 0.070 (ss_cold), 0.007 (ss_hot), 0.061 (ff_cold) and 0.140 dB
+       (ff_hot), and with it ``sfdr_delta_db``, whose model figure the tightening does not touch (run I, commit
+       3cca089). ``sfdr_delta_db`` is 0.02 to 0.35 dB over the corners (run I, commit 498eaec; run M); the
+       mechanism and the five attempts are in the design note "Model"
    * - DR16
      - A circuit fault in a drawn cell's schematic stops reaching the simulation once the cell is simulated from
        its layout: the Cf-on-bs patch either fails LVS or leaves the extracted gain at 2.00.
      - high
      - The circuit fault is a slip in the hand-written top (the bs parking gates on p1), caught by
        ``function_typical``; the Cf slip is the layout fault in ``layout/cappair.tcl``, caught by ``cap_ratio``.
-     - the ``faults`` check of ``signoff/inslew.toml`` and ``signoff/cappair.toml``
-     - the top-level fault fails ``function_typical`` (gain -0.15 at tt) and the layout fault fails ``cap_ratio`` (3.0); both are caught (run F)
+       The second circuit fault is in the bias cell, which stays schematic (its cascode reference ten times too
+       wide), caught by ``ota_gain``; it moves the model, whose gain curve comes from the OTA's DC transfer.
+     - the ``faults`` check of ``signoff/inslew.toml`` and ``signoff/cappair.toml``; run K for the model
+     - all four faults are caught (run G): the top-level fault fails ``function_typical``, the layout fault
+       ``cap_ratio``, the bias fault ``ota_gain`` and the controller fault ``logic_bench``; the bias fault moves the
+       model's SFDR from 89.5 to 67.1 dBc at tt and from 77.4 to 59.6 dBc at ss_hot (run K)
    * - DR17
      - Test mode cannot end at the first falling clk edge after tm falls: tm passes two flops, so the outputs change
        at the third edge.
@@ -186,14 +213,17 @@ Second round: the first cut and the plan of the remaining work
      - Entry and exit take effect at the third falling edge after tm changes; the tester acts by the tstep it
        reads.
      - ``tmc`` bench; the tester procedure
-     - not built yet (the controller comes later)
+     - the bench checks the outputs against the documented sequence at every falling edge: entry and exit at the
+       third falling edge, each step's count, tm falling mid-step and reset mid-sequence; ``failures`` 0 (run G). The
+       ``tm`` transient enters at the third falling edge after tm rises (9 us for tm at 4.5 us)
    * - DR18
      - Reset-hold never latches tsel when hold and tsel rise on one edge, so the bootswitch, not the test-input
        gate, stays on for the whole reset-hold.
      - high
      - tsel rises one clock ahead of hold, so a p2 latches it first.
      - ``tm`` bench at every corner; ``tmc`` checks the order
-     - not built yet (the controller comes later)
+     - in reset-hold p1s stays at TMP1S V at most and p1t is on, at every corner, so atest_in is sampled through
+       the test-input gate (run G); ``tmc`` checks that tsel leads hold by one clock
    * - DR19
      - The isolated wells' estimated junction capacitors would count twice once the bootswitch is extracted, and
        the top cannot reach those inner nodes.

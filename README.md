@@ -26,37 +26,21 @@ extracted layouts.
 
 ## Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit 0544672 (run F), which runs `signoff run` on
+Every figure below was made by `.ci/run` on a clean clone of commit MCOMMIT (run M), which runs `signoff run` on
 the four configurations in `signoff/`. The OTA, the bootstrapped switch and the capacitor pair are drawn in Magic
 and simulated from their layouts' extraction (capacitance only) in every row; the clock generator, the bias cell,
 the transmission gates and the top level are simulated from their schematics, which is why signoff calls the
 whole-stage rows "on the schematic". The worst value over the five corners (tt; ss at 1.62 V, -40 and 85 C; ff at
 1.98 V, -40 and 85 C) is given, with its corner, and the mismatch rows are ten fixed-seed samples at tt. The
-limits are the specification's.
+limits are the specification's; the rows marked "own" are the project's. The datasheet (doc/datasheet.md) gives
+every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9983 | tt | met |
-| closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9978 | ss_hot | met |
-| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 | tt, sample 3 | met |
-| worst output sample error, offset included (`function`) | at most 10 mV | 4.08 mV | ff_cold | met |
-| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.63 mV | tt, sample 4 | met |
-| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.0080 % | ss_cold | met |
-| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.6 dBc | ss_hot | met |
-| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.72 ns (largest 3.79) | ff_hot | met |
-| amplify-loop phase margin (`phase_margin`) | at least 60 deg | 73.9 deg | ff_cold | met |
-| reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 60.9 deg | ss_cold | met |
-| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.035 V | ff_cold | met |
-| OTA open-loop gain, 0.6 to 1.2 V (`ota_gain`) | at least 60 dB | 64.2 dB | ss_hot | met |
-| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.742 mW | tt | met |
-| first sample after a 20 us hold (`hold_release`, the project's own) | at most 10 mV | 0.55 mV | ff_hot | met |
-| input-referred noise, an estimate from .noise (`noise`, stretch) | at most 150 uV | 207 uV (least 112) | ff_hot | missed |
-| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`, recorded) | none | -69.6 dBc (tt -71.9) | ff_hot | recorded |
-| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`, recorded) | none | -88.3 dBc (tt -92.5) | ff_hot | recorded |
-| model agreement, model SFDR, controller bench, reset, slack and routing | | | | not built yet |
+READMETABLE
 
 Each drawn block also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in its own configuration,
-where its row is judged on the block alone, extracted (run F):
+where its row is judged on the block alone, extracted (run M):
 
 | block | area | row | limit | worst | where |
 |---|---|---|---|---|---|
@@ -82,9 +66,10 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with NumPy, GNU make,
-the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository; the project
-needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+You need the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys,
+Python 3 with NumPy, GNU make, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (for
+the controller's flow), and `signoff`, the project's sign-off tool. `signoff` is not part of this repository; the
+project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
 Build the netlists and the layouts, and run the stage at the typical corner (the gain-of-2 step response from
@@ -94,16 +79,19 @@ power-up):
 make && signoff sim signoff/inslew.toml step --corner tt --samples 0
 ```
 
-Run the tests (the spectrum script's own tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the own tests of the spectrum script, the model's fitting and its long records, then `signoff run`
+on every configuration in `signoff/`):
 
 ```
 make check
 ```
 
-`.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit 0544672
-it took 13 min 23 s on 8 cores and 89 minutes of CPU time (run F). `make crossings` runs each block's shortest
-bench at the crossings of the ranges (outside CI, some 10 minutes), and `make layout-png` renders the layout
-pictures.
+`.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit MCOMMIT
+with an empty HOME it took MWALL on 8 cores and MCPU of CPU time (run M). Outside CI: `make crossings` runs each
+block's shortest bench at the crossings of the ranges (some 10 minutes); `make model-records` runs the model on a
+4096-point spectrum and a slow ramp at every corner (doc/model-records.md); `make model-convergence` is the model
+bench at ten times tighter tolerances; `make plots` draws the datasheet's curves and `make layout-png` the layout
+pictures; `make tmc` and `make flow` run the controller's benches and its OpenROAD flow alone.
 
 ## Using the stage
 
@@ -129,6 +117,13 @@ generator keeps a non-overlap gap of 2 to 6 ns. In normal use hold, tsel and ate
 After power-up, or after the bias current returns, the generator keeps the bootstrapped switch off until one
 amplify phase has parked Cs's bottom plate at vcm. The first output after power-up is therefore not valid.
 
+hold, tsel, aten and aten_b come from tmctl (`rtl/tmctl.sv`), the test-mode controller, which a production tester
+drives through clk (0.5 MHz or less), rst_n and tm; it reads tstep[1:0] and atest_out at the end of each p2 and
+takes the untrimmed gain and offset from two DC levels. The datasheet (doc/datasheet.md) gives the sequence, the
+timing, the formulas and the limits. For the transceiver's own simulations, `model/inslew_model.sv` is a
+real-number model with the stage's ports, whose parameters the `model` bench fits at each corner (written to
+`params.txt` in its run folder and read with `+inslew_params=FILE`).
+
 ## Layout of the repository
 
 | folder | contents |
@@ -137,8 +132,13 @@ amplify phase has parked Cs's bottom plate at vcm. The first output after power-
 | `design/inslew.spice` | the hand-written top level (`scnet` switch network, `inslew` stage) |
 | `layout` | one Magic Tcl script a drawn block (`ota`, `bootswitch`, `cappair`), built by `make layout` into `build/layout` |
 | `benches` | ngspice decks, one a bench |
-| `tools` | `spectrum.py`, SFDR and harmonics of coherent samples; `layout_png.py`, the layout pictures |
-| `tests` | tests of the project's own measurement code; `tests/cases` holds their inputs, `tests/faults` the planted faults |
+| `tools` | `spectrum.py`, SFDR and harmonics of coherent samples; `layout_png.py`, the layout pictures; `plots.py`, the datasheet's curves |
+| `model` | the real-number model (`inslew_model.sv`), its bench (`bench.py`) with the block decks it fits from (`fit.py`), and its long records (`records.py`) |
+| `rtl` | the test-mode controller, `tmctl.sv` |
+| `tb` | the controller's self-checking bench around the model, its reset test, and `tmc.sh`, which runs both |
+| `flow` | the controller through the stock OpenROAD flow (sky130hd): `run.sh`, its configuration and constraints |
+| `plots` | the decks and configuration that `make plots` runs for the datasheet's curves |
+| `tests` | tests of the project's own measurement and fitting code; `tests/cases` holds their inputs, `tests/faults` the planted faults |
 | `signoff` | sign-off configurations (the stage, and each drawn block alone), the locked limits and the pending list |
 | `crossings` | configurations that add the crossings of the ranges to the corners, for `make crossings` |
-| `doc` | the design review table (`design_review.rst`), the design notes, the crossings and the layout pictures |
+| `doc` | the datasheet, the design review table (`design_review.rst`), the design notes, the crossings, the model's long records, the curves and the layout pictures |

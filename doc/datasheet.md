@@ -95,7 +95,23 @@ The five corners of every figure below: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C
 
 ## Electrical characteristics
 
-FIGURES
+Over the five corners, from run M (`.ci/run`, every row of the specification and the project's own). The source
+column says what was simulated: **ext** is the stage with the OTA, the bootstrapped switch and the capacitor pair
+extracted from their layouts (capacitance only) and the other blocks from their schematics; **model** is the
+real-number model; **RTL** and **routed cells** are the controller. Where a row is judged at one corner only, the
+other columns are empty; the mismatch rows are ten fixed-seed samples at tt. Each figure is the worst at its corner
+where a bench prints several (every gap, every output level).
+
+| characteristic (row) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+CHARTABLE
+
+Corners: tt 1.8 V, 27 C; ss 1.62 V with high resistors and capacitors; ff 1.98 V with low ones; cold -40 C, hot
+85 C. The noise figure is an estimate, since ngspice has no periodic noise analysis: the `noise` bench adds, in
+power, the noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from
+`.noise` with the switches held. The bootstrapped switch's HD2 and HD3 are those of the switch alone at 100 kHz,
+read from its held value; a plain transmission gate of the same on-resistance gives HD2 of -23 to -52 dBc. Its HD3
+(1 to 6 uV) is not resolved by the simulation.
 
 ## Main curves
 
@@ -123,18 +139,97 @@ current into Cs); in p2 the settled output solves the charge equation through th
 depends on the input slope at sampling, then slews and settles, and a fall leaves a slow tail whose size sets the
 residual at the read. Its parameters come from block simulations at the corner, made by the `model` bench each time
 it runs: the clock generator's edge times, the OTA's DC transfer, the amplify network's steps (static terms, slew,
-settling, tail time constant) and the sampling network in its clocked operation (tracking, gap start, tail law).
+settling, tail time constant) and the sampling network in its clocked operation, driven by the generator's own
+phase waveforms (tracking, gap start, tail law).
 
-MODEL
+| corner | transistors, SFDR (dBc) | model, SFDR (dBc) | difference (dB) | 10x tighter, transistors (dBc) |
+|---|---|---|---|---|
+| tt | 89.19 | 89.53 | 0.34 | 89.18 |
+| ss_cold | 81.78 | 81.86 | 0.09 | 81.85 |
+| ss_hot | 77.44 | 77.37 | 0.08 | 77.44 |
+| ff_cold | 101.45 | 101.11 | 0.35 | 101.39 |
+| ff_hot | 96.34 | 96.33 | 0.02 | 96.48 |
+
+The table is run I (the `model` bench at each corner, commit 498eaec; the last column at commit 3cca089, whose
+transistor stage is the same): the stage (**ext**) and the model (**model**) on the sfdr bench's 64 samples of a
+0.3 Vpp sine at 4.84 MHz, both read at the clk rise; the limit on the difference is 3 dB. The largest spur is HD2 at
+every corner, 2.5 to 40 uV. Within the model it is the sum of terms of either sign: the sample error's bend with
+the slope, the OTA's curve, and the tail after a fall. At ff_cold the tail's slope term alone is larger than the
+spur (without it the model's HD2 went from 3.7 to 0.65 uV, run H), so there a small error in one term moves the
+figure by decibels.
+
+The model has no noise, no mismatch and no supply or bias dependence beyond the corner whose parameters it reads;
+its settled output follows the OTA's curve only over 0.57 to 1.23 V. `make model-records` runs it on records too
+long for the transistors at every corner: a 4096-point spectrum and a slow ramp through the input range (gain and
+integral nonlinearity), listed in "Long records on the model" (doc/model-records.md).
+
+MODELRECORDS
 
 ## Test mode and the production tester
 
-TESTMODE
+The production tester measures the untrimmed gain and offset through atest_in and atest_out, with the controller
+tmctl doing the switching. Its pin on atest_out may carry up to 50 pF; through the aten gate the amplify loop drives
+that pin as well as the 1 pF load, so the tester clock is 0.5 MHz or less (one amplify phase of 1 us settles the
+pin; at 10 MS/s it would not).
+
+**Sequence.** The tester drives clk, rst_n, tm and atest_in (through 50 ohm), and reads tstep[1:0] and atest_out at
+the end of each p2, just before clk rises. Every tmctl output changes on a falling clk edge. tm passes a two-flop
+synchroniser, so entry and exit take effect at the third falling clk edge after tm changes; the tester therefore
+sets atest_in and takes its readings by the tstep that it reads, never by its own tm edge.
+
+| tstep | step | clocks | tsel | hold | aten | tester drives atest_in | tester reads at atest_out |
+|---|---|---|---|---|---|---|---|
+| 0 | normal (tm low, or after reset) | - | 0 | 0 | 0 | - | - |
+| 0 | select | 1 | 1 | 0 | 0 | vcm (0.9 V) | - (a p2 latches tsel in the generator) |
+| 1 | reset-hold | 4 | 1 | 1 | 1 | vcm | vcm + the OTA's offset, which normal use cancels |
+| 2 | level A | 4 | 1 | 0 | 1 | 0.75 V | out_A, at the end of the step's last p2 |
+| 3 | level B | while tm is high | 1 | 0 | 1 | 1.05 V | out_B, at the end of the last p2 before exit |
+
+tsel rises one clock ahead of hold, because the generator latches tsel only while p2 is on and hold blocks every
+p2: reset-hold then samples atest_in through the test-input gate, and the bootstrapped switch stays off. The first
+p2 of each step still holds the previous step's sample, so the tester reads each level at the end of the step's
+last p2 (the fourth). After tm falls, tsel, hold and aten return low at the third falling edge; the first sample
+after test mode is not valid, since the bootstrapped switch waits for one p2 to park Cs's bottom plate at vcm.
+rst_n low forces the normal step at once; its release acts on a falling clk edge.
+
+**Timing at 0.5 MHz.** Each clock is 2 us: p1 while clk is high (1 us), p2 while it is low (1 us). With tm raised
+in a p1, select runs from the third falling edge, reset-hold 2 us later, level A 8 us after that and level B
+8 us after that. The tester reads 1 ns or more before each clk rise.
+
+**Untrimmed results.**
+
+    gain   = (out_B - out_A) / 0.3 V
+    offset = (out_A + out_B) / 2 - vcm
+
+since the two levels lie 0.15 V either side of vcm. The limits are the specification's: gain 1.98 to 2.02 V/V, and
+the magnitude of the offset at most 10 mV (the `function` limit). The reset-hold reading is recorded, not judged:
+it is vcm plus the OTA's own offset, which the stage cancels in normal use.
+
+TMFIGURES
 
 ## What is not met yet
 
-PENDING
+Every row of the specification is met at every corner except the stretch row `noise` (150 uV): the estimate is
+NOISEFIG. These stand in `signoff/pending`, which CI prints, each with its best figure:
+
+- noise (stretch row): missed at four corners; the estimate, not a simulation of the sampled noise, sets it.
+- The design targets of the review that are not met: the generator's gates take about 30 % of each gap against a
+  target of 20 % (the gaps themselves are 2.7 to 3.6 ns, inside the 2 to 6 ns row); during the supply ramp one
+  junction of the bootstrapped switch's capacitor charger goes 0.40 to 0.72 V forward against a target of 0.3 V
+  (after the ramp every junction stays within 0.28 V).
+- The bootstrapped switch's HD3 alone is not resolved (see above).
+
+The long records on the model (a 4096-point spectrum and a ramp) are the model's, not the transistors'.
 
 ## Runs
 
-RUNS
+- run M: `.ci/run` on a clean clone of commit MCOMMIT, with an empty HOME: `make all`, the tests, and `signoff run`
+  of `signoff/inslew.toml`, `signoff/ota.toml`, `signoff/bootswitch.toml` and `signoff/cappair.toml`; every
+  figure of the characteristics and of the test mode.
+- run I: `signoff sim signoff/inslew.toml model` at each corner, commit 498eaec (the model table), and the same at
+  commit 3cca089 with `MODEL_TIGHTEN=10` (the convergence column).
+- `make model-records` at commit 498eaec: "Long records on the model" (doc/model-records.md).
+- `make plots` at the commit that each picture names in its bottom line.
+
+The design review (doc/design_review.rst) lists these and the earlier runs, and the design notes
+(doc/design-notes.md) the diagnosis of the model.

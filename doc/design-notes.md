@@ -161,29 +161,52 @@ tt and half at ss_hot, and the rest comes with the input's slope. A reset after 
 back within 0.2 uV by the next sampling instant, so no sample remembers the one before. An amplify step from a DC
 sample shows the settling: a fall leaves a slow tail (15 ns at tt, 8 ns at ss) of 9 uV at the read for a 0.43 V
 fall, 2.4 uV for 0.28 V and 0.5 uV for 0.13 V, and a rise under 0.3 uV, so the low half of the output range reads
-high. The sampling network with ideal phases, timed and shaped as the generator gives them, reproduces the stage's
-HD2 within 0.7 dB at tt (9.6 against 10.4 uV). In it, where amplify starts depends on the input's slope at
-sampling: Cs's bottom plate keeps moving for 1.2 to 1.7 ns after p1a opens, until p1s opens, and the OTA, open in
-the gap, carries that into its output, by -10.6 mV for each mV/ns at tt. That moves every fall, and with it the tail.
-The model carries these mechanisms, each with its parameters from a block run (its header gives the equations).
+high. In the sampling network, where amplify starts depends on the input's slope at sampling: Cs's bottom plate
+keeps moving for 1.2 to 1.7 ns after p1a opens, until p1s opens, and the OTA, open in the gap, carries that into
+its output, by -10.6 mV for each mV/ns at tt. That moves every fall, and with it the tail; the tail also grows with
+the square of the slope, the size of the open-loop excursion. At ss_cold the read's HD2 of 21.4 uV (the network,
+64 coherent samples) is the settled value's 23.2 uV, of which the sample error through the switch (the bend with
+the slope, held against vin) gives 11.8 uV, plus a residual at the read of 9.4 uV at another phase.
 
-**Three model attempts.** The agreement (`sfdr_delta_db`) moved as follows (run H, the transistor stage at the
-bench's settings):
+**The generator's phases set the last few microvolts.** The network with ramp phases, each timed and edged from
+the generator's crossings, gave HD2 of 21.4 uV at ss_cold and 3.48 uV at ff_cold against the stage's 24.4 and
+2.53 uV; the stage with its generator on a bias cell of its own gave the stage's figure (81.8 dBc at ss_cold), so
+the bias cell that the OTA and the generator share is not the cause. Each complement leads or lags its phase by
+15 to 82 ps (p1s_b against p1s: -82 ps at ss_cold, +33 ps at ff_cold), and its edge is up to twice as fast;
+shifting the ramps by those skews moved HD2 to 22.0 and 3.09 uV, a fifth to a third of the way. The network driven
+by the generator's own eight waveforms, one period recorded and repeated, gave 24.36 and 2.65 uV: the shapes of
+the edges, and when a phase and its complement cross, move the sample and the start of amplify with the slope.
+Kept as straight lines within 0.2 mV, the waveforms need about 780 points a period; within 1 mV, ff_cold's HD2
+moved from 2.65 to 2.31 uV, and within 5 mV to 1.19 uV.
+
+**Model attempts.** The agreement (`sfdr_delta_db`) moved as follows, the transistor stage at the bench's settings:
 1. Tracking from a continuous 4.84 MHz sine through the switch with the OTA holding x, and the tail from DC steps:
-   4.8 dB at tt. The continuous block missed the clocked operation.
+   4.8 dB at tt (run H). The continuous block missed the clocked operation.
 2. Tracking and the start of amplify from the sampling network clocked by ideal 0.5 ns phases, the tail law from DC
-   steps: 5.8 dB at tt; the phases were shorter than the generator's (p1s opens 1.2 to 1.7 ns after p1a, not 0.5 ns).
-3. Phases timed and shaped from the generator at the corner, and the tail law fitted on the clocked network's own
-   reads: 2.2 to 2.7 dB at tt, 1.9 to 2.0 dB at ss_hot, 0.7 dB at ff_cold and 2.3 dB at ff_hot, but 4.0 to 6.5 dB at
-   ss_cold, where the model reads 86.6 dBc against 81.8 to 82.6 dBc. There the sampling network with ideal phases
-   itself gives 16.2 uV of HD2 against the stage's 24.3 uV, so what is missing at ss_cold lies in the interplay of
-   the real clock generator with the network, which no block that the model takes its parameters from holds.
+   steps: 5.8 dB at tt (run H); the phases were shorter than the generator's (p1s opens 1.2 to 1.7 ns after p1a,
+   not 0.5 ns).
+3. Phases timed and shaped as ramps from the generator at the corner, and the tail law fitted on the clocked
+   network's own reads over 24 periods: 2.2 to 2.7 dB at tt, 1.9 to 2.0 dB at ss_hot, 0.7 dB at ff_cold and 2.3 dB
+   at ff_hot, but 4.0 to 6.5 dB at ss_cold (run H). The 24 periods were not coherent with the sine, and the fit of
+   the sample error's bend gave -0.34 instead of -0.50 V/(V/ns)^2 at ss_cold.
+4. The network's record made the stage's 64 coherent periods, and a tail term in the square of the slope: 0.20 dB
+   at tt, 1.33 at ss_cold, 0.12 at ss_hot, 2.13 at ff_hot, and 3.25 dB at ff_cold, over the bar (run I, commit
+   3cca089). There the ramp phases leave the network's HD2 a microvolt above the stage's.
+5. The network driven by the generator's recorded phases (commit b05738d): 0.34 dB at tt, 0.10 at ss_cold, 0.07 at
+   ss_hot, 0.26 at ff_cold and 0.16 dB at ff_hot (run I). With the network at ngspice's own charge tolerance, to
+   save CI time (commit 498eaec): 0.34, 0.09, 0.08, 0.35 and 0.02 dB (run I). This is the model as it stands.
+
+**The transistor figure is the stage's, not the solver's.** The model bench runs its stage at reltol 1e-4, vntol
+1e-6, chgtol 1e-17, abstol 1e-14 and a 1 ns bound; ten times tighter (abstol kept, since at 1e-15 ngspice stops
+with "timestep too small") moved its SFDR by 0.01 to 0.14 dB (run I). Looser settings were tried and not taken
+(run H): ngspice's own chgtol moved ff_cold by 4.9 dB and ff_hot by 2.1 dB against the tight run, and chgtol 1e-16
+moved ff_cold by 0.32 dB.
 
 **A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
 (`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
-OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner. The model's gain curve comes from the
-OTA's DC transfer, so its SFDR moves with it: 91.6 to 71.9 dBc at tt and 79.3 to 62.3 dBc at ss_hot (run H, the model
-bench's blocks on the faulted bias cell).
+OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner (the `faults` check). The model's gain
+curve comes from the OTA's DC transfer, so its SFDR moves with it: from 89.5 to 67.1 dBc at tt and from 77.4 to
+59.6 dBc at ss_hot (run K: the model bench's blocks on the faulted bias cell, the model on their parameters).
 
 ## Test mode
 
@@ -259,3 +282,20 @@ sidewall. The kit's junction models give 382 aF/um2 and 0.37 fF/um for the first
 the second, which for the drawn wells is about 26, 20, 13 and 15 fF (bm, cb, m, ct) against the 6.0, 5.2, 3.6 and
 3.4 fF extracted. The signed-off netlist therefore carries about a quarter of the wells' junction capacitance. Less
 capacitance on ct's n-well raises k, so the stress figure is on the pessimistic side.
+
+## CI time
+
+**The model bench and the test mode took CI over its cap.** With the model bench, `tm`, the flow and two more
+faults, `.ci/run` took 108.5 core-minutes (run G) against the 100 of the design review (DR24). The model bench was
+half of it, about 620 s a corner: its transistor stage (some 360 s) and the sampling network on the recorded
+phases (some 215 s). The stage keeps its tolerances (see "The transistor figure is the stage's, not the solver's").
+What was cut, each compared at every corner before it was taken:
+- `settle` and `sfdr` bounded at 1 ns instead of 0.2 ns (run J, before run G): settling moved by under 0.0004 % of
+  the step, SFDR by 0.1 to 2.1 dB (77.4 dBc at worst against 60); 40 % and 25 % less time.
+- the sampling network of the model at ngspice's own charge tolerance: the read's HD2 moved by 0.02 uV at ss_cold
+  and 0.14 uV at ff_cold (run H), and `sfdr_delta_db` stayed at 0.35 dB or less (run I); 1.7 times faster.
+- `clk` bounded at 500 ps instead of 200 ps: the smallest gap moved by under 3 ps (run L).
+- `step` bounded at 2 ns instead of 1 ns: the worst error moved by under 6 uV (run L).
+
+`sfdr` at a 2 ns bound saved a tenth to a sixth of its time and moved SFDR by up to 1.2 dB, so it stays at 1 ns
+(run L).
