@@ -269,4 +269,9 @@ Second round: the first cut and the plan of the remaining work
      - medium
      - Total CPU time recorded at each landing and held under 100 core-minutes.
      - the recorded ``.ci/run`` timing (run F)
-     - ``.ci/run`` on a clean clone of commit 0544672 took 13 min 23 s on 8 cores and 88 min 52 s of CPU time, under the 100 core-minute cap (run F); before the step bounds were widened the four configurations alone took 117 core-minutes
+     - ``.ci/run`` on a clean clone of commit MCOMMIT with an empty HOME took MWALL on 8 cores and MCPU of CPU
+       time, under the 100 core-minute cap (run M). With the model, the controller and the test mode first in,
+       at commit 81d087f, it took 19 min 41 s and 108 min 26 s, over the cap (run G); the model's network at
+       ngspice's own tolerances and wider step bounds for ``clk`` and ``step``, each compared at every corner
+       (runs I and L), brought it under (the design note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at
+       commit 0544672 (run F)

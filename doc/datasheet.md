@@ -163,7 +163,10 @@ its settled output follows the OTA's curve only over 0.57 to 1.23 V. `make model
 long for the transistors at every corner: a 4096-point spectrum and a slow ramp through the input range (gain and
 integral nonlinearity), listed in "Long records on the model" (doc/model-records.md).
 
-MODELRECORDS
+On the model (`make model-records` at commit 55928c7, the parameters of each corner from the model bench's blocks):
+the 4096-point spectrum gives SFDR of 77.4 (ss_hot) to 101.1 dBc (ff_cold), HD2 the largest spur at every corner,
+and the slow ramp a gain of 1.99773 to 1.99840 with an integral nonlinearity of 6.2 to 39.2 uV (ss_hot, at
+1.05 V), the OTA's curve near the top of the output range.
 
 ## Test mode and the production tester
 
