@@ -38,9 +38,9 @@ xref vin_ref vcm ibias_ref clk_ref hold tsel aten aten_b atest_in atest_out_ref 
 xload_ref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out_dut) v(out_ref)
-* steps bounded at 1 ns: against a 0.2 ns bound the error moved by under 0.0004 % of the step at every corner
-* (0.1 % the limit) and the run took 40 % less
-.tran 0.2n 4.16u 0 1n
+* steps bounded at 2 ns: against a 1 ns bound the error moved by under 0.0021 % of the step at every corner
+* (0.1 % the limit) and the run took about a quarter less; 1 ns against 0.2 ns moved it by under 0.0004 %
+.tran 0.2n 4.16u 0 2n
 
 * falling step: 1.2 V sample, then 0.6 V; rising step: 0.6 V, then 1.2 V
 .meas tran fall_dut find v(out_dut) at=700n

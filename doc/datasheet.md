@@ -166,7 +166,7 @@ integral nonlinearity), listed in "Long records on the model" (doc/model-records
 On the model (`make model-records` at commit 55928c7, the parameters of each corner from the model bench's blocks):
 the 4096-point spectrum gives SFDR of 77.4 (ss_hot) to 101.1 dBc (ff_cold), HD2 the largest spur at every corner,
 and the slow ramp a gain of 1.99773 to 1.99840 with an integral nonlinearity of 6.2 to 39.2 uV (ss_hot, at
-1.05 V), the OTA's curve near the top of the output range.
+1.05 V, out = 1.2 V, where the OTA's gain is lowest: 64.2 dB in `ota_gain`).
 
 ## Test mode and the production tester
 
