@@ -12,8 +12,9 @@ rbias vdd ibias 10meg
 vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
-* five samples at 0.75 V, then five at 1.05 V; the step falls in p2
-vin_src vin_s 0 pwl(0 0.75 460n 0.75 461n 1.05)
+* three samples at 0.75 V, then three at 1.05 V; the step falls in p2 (against five of each, the gain moved by
+* 0.00002 at most over the corners, and the largest gap excursion by under 0.4 mV)
+vin_src vin_s 0 pwl(0 0.75 260n 0.75 261n 1.05)
 rin vin_s vin 50
 
 vhold hold 0 0
@@ -28,14 +29,14 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(vdd) v(xdut.p1a) v(xdut.p2)
 * steps bounded at 1 ns: a 0.2 ns bound moved the samples by under 20 uV
-.tran 0.2n 1.02u 0 1n
+.tran 0.2n 620n 0 1n
 
 .control
 run
 
 * read the last sample of each level at the clk rise that ends its p2
-meas tran low find v(out) at=500n
-meas tran high find v(out) at=1u
+meas tran low find v(out) at=300n
+meas tran high find v(out) at=600n
 let gain = (high - low) / 0.3
 echo "gain = $&gain"
 
@@ -43,7 +44,7 @@ echo "gain = $&gain"
 let half = v(vdd)[0] / 2
 let worst = 0
 let k = 2
-while k <= 10
+while k <= 6
   meas tran t_open when v(xdut.p1a)=$&half fall=$&k
   meas tran t_close when v(xdut.p2)=$&half rise=$&k
   meas tran level find v(out) at=$&t_open

@@ -30,7 +30,9 @@ xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss insl
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(xdut.xnet.xboot.g) v(vin)
-.tran 1n 20.71u
+* steps bounded at 10 ns: against 1 ns the first sample after the hold moved by 9 uV (10 mV the limit) and the droop
+* by under 1 uV, and the run took about 45 % less
+.tran 1n 20.71u 0 10n
 
 * samples before the hold, and the first two after its release, each at a clk rise
 .meas tran before find v(out) at=500n

@@ -13,15 +13,16 @@ rbias vdd ibias 10meg
 vclk clk_s 0 pulse(0 {vdd} 2u 1n 1n 49n 100n)
 rclk clk_s clk 50
 
-* staircase of 8 levels over 0.75 to 1.05 V, two samples each, changing in p2
+* staircase of 8 levels over 0.75 to 1.05 V, two samples each, changing in p2; the first read is 3 clocks after the
+* clock starts (at tt the output read within 6 uV of its value 10 clocks later from the first clock on)
 vin_src vin_s 0 pwl(0 0 1u 0.75
-+ 3.06u 0.75 3.061u 0.792857
-+ 3.26u 0.792857 3.261u 0.835714
-+ 3.46u 0.835714 3.461u 0.878571
-+ 3.66u 0.878571 3.661u 0.921429
-+ 3.86u 0.921429 3.861u 0.964286
-+ 4.06u 0.964286 4.061u 1.007143
-+ 4.26u 1.007143 4.261u 1.05)
++ 2.36u 0.75 2.361u 0.792857
++ 2.56u 0.792857 2.561u 0.835714
++ 2.76u 0.835714 2.761u 0.878571
++ 2.96u 0.878571 2.961u 0.921429
++ 3.16u 0.921429 3.161u 0.964286
++ 3.36u 0.964286 3.361u 1.007143
++ 3.56u 1.007143 3.561u 1.05)
 rin vin_s vin 50
 
 * test-mode controls idle
@@ -40,7 +41,7 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .save v(out) v(vin)
 * steps bounded at 2 ns: against a 1 ns bound the worst error moved by under 6 uV at every corner and the gain by
 * under 0.0001 at tt, and 1 ns took about a quarter longer; 0.2 ns moved the samples by under 30 uV against 1 ns
-.tran 0.2n 4.6u 0 2n uic
+.tran 0.2n 3.9u 0 2n uic
 
 .control
 run
@@ -51,7 +52,7 @@ while level < 8
   let vin_level = 0.75 + level * 0.3 / 7
   let repeat = 0
   while repeat < 2
-    let t_read = 3u + level * 200n + repeat * 100n
+    let t_read = 2.3u + level * 200n + repeat * 100n
     meas tran sample find v(out) at=$&t_read
     let error = abs(sample - (0.9 + 2 * (vin_level - 0.9)))
     if error > worst

@@ -35,9 +35,11 @@ Runs named in the tables:
   bound and with the 1 ns bound that commit 81d087f took.
 - run K: the model bench's blocks (``MODEL_BLOCKS_ONLY=1``) at tt and ss_hot on a copy of commit b05738d with
   ``tests/faults/bias_cascode_ref_wide.patch`` applied, and the model on their parameters.
-- run L: ``signoff sim`` of ``clk`` at a 500 ps step bound, ``step`` at 2 ns and ``sfdr`` at 2 ns at each corner,
-  at commit 81d087f, against run G.
-- run M: ``.ci/run`` on a clean clone of commit MCOMMIT with an empty HOME, timed (see DR24).
+- run L: ``signoff sim`` at each corner of ``clk`` at a 500 ps step bound, ``step`` at 2 ns and ``sfdr`` at 2 ns
+  at commit 81d087f, against run G; and of ``settle`` at 2 ns, ``gain`` at 2 ns and ``loop`` with its step at
+  100 ps at commit 536ffaa, against run M.
+- run M: ``.ci/run`` on a clean clone of commit 55928c7 with an empty HOME, timed (see DR24).
+- run N: ``.ci/run`` on a clean clone of commit 9a29328 with an empty HOME, timed (see DR24).
 
 First round: the plan
 ---------------------
@@ -189,11 +191,13 @@ Second round: the first cut and the plan of the remaining work
      - The model bench writes ten digits and runs its transistor stage at tolerances where ten times tighter moves
        ``sfdr_delta_db`` by under 0.3 dB at every corner; the model carries the mechanism that sets the SFDR.
      - a recorded convergence run of the model bench; ``model_agreement`` at every corner
-     - the stage's tolerances (reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-14, 1 ns bound) ten times tighter
-       moved the transistor SFDR by 0.010 (tt), 0.070 (ss_cold), 0.007 (ss_hot), 0.061 (ff_cold) and 0.140 dB
-       (ff_hot), and with it ``sfdr_delta_db``, whose model figure the tightening does not touch (run I, commit
-       3cca089). ``sfdr_delta_db`` is 0.02 to 0.35 dB over the corners (run I, commit 498eaec; run M); the
-       mechanism and the five attempts are in the design note "Model"
+     - the convergence run: the stage at reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-14 and a 1 ns bound,
+       and at ten times tighter (abstol kept), moved the transistor SFDR by 0.010 (tt), 0.070 (ss_cold), 0.007
+       (ss_hot), 0.061 (ff_cold) and 0.140 dB (ff_hot), and with it ``sfdr_delta_db``, whose model figure the
+       tightening does not touch (run I, commit 3cca089). The stage now runs at ngspice's abstol of 1e-12, a
+       hundred times that of the tight run: its SFDR lies 0.004, 0.036, 0.004, 0.071 and 0.231 dB from the tight
+       run's (run H; run N). ``sfdr_delta_db`` is NDELTA dB over the corners (run N); the mechanism and the five
+       attempts are in the design note "Model"
    * - DR16
      - A circuit fault in a drawn cell's schematic stops reaching the simulation once the cell is simulated from
        its layout: the Cf-on-bs patch either fails LVS or leaves the extracted gain at 2.00.
@@ -269,9 +273,10 @@ Second round: the first cut and the plan of the remaining work
      - medium
      - Total CPU time recorded at each landing and held under 100 core-minutes.
      - the recorded ``.ci/run`` timing (run F)
-     - ``.ci/run`` on a clean clone of commit MCOMMIT with an empty HOME took MWALL on 8 cores and MCPU of CPU
-       time, under the 100 core-minute cap (run M). With the model, the controller and the test mode first in,
-       at commit 81d087f, it took 19 min 41 s and 108 min 26 s, over the cap (run G); the model's network at
-       ngspice's own tolerances and wider step bounds for ``clk`` and ``step``, each compared at every corner
-       (runs I and L), brought it under (the design note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at
+     - ``.ci/run`` on a clean clone of commit 9a29328 with an empty HOME took NWALL on 8 cores and NCPU of CPU
+       time (run N). With the model, the controller and the test mode first in, at commit 81d087f, it took
+       19 min 41 s and 108 min 26 s (run G); with the model's network at ngspice's own tolerances and wider step
+       bounds for ``clk`` and ``step``, 17 min 50 s and 105 min 35 s at commit 55928c7 (run M); then the model's
+       stage at ngspice's own abstol and wider bounds for ``settle`` and ``loop``. Each change was compared at
+       every corner first (runs H, I and L; the design note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at
        commit 0544672 (run F)

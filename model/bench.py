@@ -36,16 +36,16 @@ HALF_EDGE = 0.5
 # track_clocked: periods simulated and skipped; 64 periods read, the stage's record (31 cycles, coherent)
 TRACK_PERIODS = 68
 TRACK_WARMUP = 4
-# the generator's phases that track_clocked repeats: clk_timing's third period, kept within 0.2 mV as straight lines
+# the generator's phases that track_clocked repeats: clk_timing's third period, kept within 0.5 mV as straight lines
+# (about 600 points a period; against 0.2 mV the read's HD2 moved by under 0.1 uV, and the run took a tenth less)
 PHASES = ("p1a", "p1a_b", "p1", "p1_b", "p1s", "p1s_b", "p2", "p2_b")
 PHASE_PERIOD = (200.0, 300.0)
-PHASE_TOLERANCE = 2e-4
+PHASE_TOLERANCE = 5e-4
 
-# transistor stage: tolerances (those of the [spice] options, ngspice's own abstol, and the deck's own charge
-# tolerance) and step bound, each divided by --tighten; abstol not below 1e-14, since at 1e-15 ngspice stops with
-# "timestep too small"
-STAGE_OPTIONS = {"reltol": 1e-4, "vntol": 1e-6, "chgtol": 1e-17, "abstol": 1e-12}
-STAGE_ABSTOL_FLOOR = 1e-14
+# transistor stage: tolerances (those of the [spice] options, and the deck's own charge tolerance) and step bound,
+# each divided by --tighten; abstol stays at 1e-14, since at 1e-15 ngspice stops with "timestep too small"
+STAGE_OPTIONS = {"reltol": 1e-4, "vntol": 1e-6, "chgtol": 1e-17}
+STAGE_ABSTOL = 1e-14
 STAGE_TMAX = 1e-9
 
 
@@ -191,9 +191,8 @@ def block_params(workdir):
 
 
 def transistor_samples(workdir, tighten):
-    values = {name: value / tighten for name, value in STAGE_OPTIONS.items()}
-    values["abstol"] = max(values["abstol"], STAGE_ABSTOL_FLOOR)
-    options = " ".join(f"{name}={value:g}" for name, value in values.items())
+    options = " ".join(f"{name}={value / tighten:g}" for name, value in STAGE_OPTIONS.items())
+    options += f" abstol={STAGE_ABSTOL:g}"
     with open(os.path.join(ROOT, "model", "stage_sfdr.sp")) as stream:
         body = stream.read().split("\n", 1)[1]
     body = body.replace("{options}", options).replace("{tmax}", f"{STAGE_TMAX / tighten:g}")

@@ -177,7 +177,8 @@ shifting the ramps by those skews moved HD2 to 22.0 and 3.09 uV, a fifth to a th
 by the generator's own eight waveforms, one period recorded and repeated, gave 24.36 and 2.65 uV: the shapes of
 the edges, and when a phase and its complement cross, move the sample and the start of amplify with the slope.
 Kept as straight lines within 0.2 mV, the waveforms need about 780 points a period; within 1 mV, ff_cold's HD2
-moved from 2.65 to 2.31 uV, and within 5 mV to 1.19 uV.
+moved from 2.65 to 2.31 uV, and within 5 mV to 1.19 uV. The bench keeps them within 0.5 mV (about 600 points),
+which moved the network's HD2 by 0.08 uV at ff_cold and 0.07 uV at ss_cold against 0.2 mV (run H).
 
 **Model attempts.** The agreement (`sfdr_delta_db`) moved as follows, the transistor stage at the bench's settings:
 1. Tracking from a continuous 4.84 MHz sine through the switch with the OTA holding x, and the tail from DC steps:
@@ -196,11 +197,12 @@ moved from 2.65 to 2.31 uV, and within 5 mV to 1.19 uV.
    ss_hot, 0.26 at ff_cold and 0.16 dB at ff_hot (run I). With the network at ngspice's own charge tolerance, to
    save CI time (commit 498eaec): 0.34, 0.09, 0.08, 0.35 and 0.02 dB (run I). This is the model as it stands.
 
-**The transistor figure is the stage's, not the solver's.** The model bench runs its stage at reltol 1e-4, vntol
-1e-6, chgtol 1e-17, abstol 1e-14 and a 1 ns bound; ten times tighter (abstol kept, since at 1e-15 ngspice stops
-with "timestep too small") moved its SFDR by 0.01 to 0.14 dB (run I). Looser settings were tried and not taken
-(run H): ngspice's own chgtol moved ff_cold by 4.9 dB and ff_hot by 2.1 dB against the tight run, and chgtol 1e-16
-moved ff_cold by 0.32 dB.
+**The transistor figure is the stage's, not the solver's.** At reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol
+1e-14 and a 1 ns bound, ten times tighter (abstol kept, since at 1e-15 ngspice stops with "timestep too small")
+moved the stage's SFDR by 0.01 to 0.14 dB (run I). Against that tight run, looser settings gave (run H): ngspice's
+own abstol of 1e-12, 0.004 to 0.23 dB (ff_hot), taken to save CI time; ngspice's own chgtol, 4.9 dB at ff_cold and
+2.1 dB at ff_hot, and chgtol 1e-16, 0.32 dB at ff_cold, both not taken. The bench now runs its stage at reltol
+1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-12 and a 1 ns bound.
 
 **A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
 (`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
@@ -286,10 +288,9 @@ capacitance on ct's n-well raises k, so the stress figure is on the pessimistic 
 ## CI time
 
 **The model bench and the test mode took CI over its cap.** With the model bench, `tm`, the flow and two more
-faults, `.ci/run` took 108.5 core-minutes (run G) against the 100 of the design review (DR24). The model bench was
+faults, `.ci/run` took 108.4 core-minutes (run G) against the 100 of the design review (DR24). The model bench was
 half of it, about 620 s a corner: its transistor stage (some 360 s) and the sampling network on the recorded
-phases (some 215 s). The stage keeps its tolerances (see "The transistor figure is the stage's, not the solver's").
-What was cut, each compared at every corner before it was taken:
+phases (some 215 s). What was cut, each compared at every corner before it was taken:
 - `settle` and `sfdr` bounded at 1 ns instead of 0.2 ns (run J, before run G): settling moved by under 0.0004 % of
   the step, SFDR by 0.1 to 2.1 dB (77.4 dBc at worst against 60); 40 % and 25 % less time.
 - the sampling network of the model at ngspice's own charge tolerance: the read's HD2 moved by 0.02 uV at ss_cold
@@ -297,5 +298,13 @@ What was cut, each compared at every corner before it was taken:
 - `clk` bounded at 500 ps instead of 200 ps: the smallest gap moved by under 3 ps (run L).
 - `step` bounded at 2 ns instead of 1 ns: the worst error moved by under 6 uV (run L).
 
-`sfdr` at a 2 ns bound saved a tenth to a sixth of its time and moved SFDR by up to 1.2 dB, so it stays at 1 ns
-(run L).
+That left 105.6 core-minutes (run M), less of a cut than the timings of single runs had promised. A second
+round:
+- the model's transistor stage at ngspice's own abstol (1e-12 for 1e-14): about 20 % faster, and its SFDR within
+  0.23 dB of the tight run (see above).
+- `settle` bounded at 2 ns instead of 1 ns: the error moved by under 0.0021 % of the step (run L).
+- `loop`'s step response bounded at 100 ps instead of 20 ps: the reset network's overshoot moved by under 0.02
+  points of a percent; the margins come from its AC analyses (run L).
+
+`sfdr` at a 2 ns bound saved a tenth to a sixth of its time and moved SFDR by up to 1.2 dB, so it stays at 1 ns;
+`gain` at 2 ns saved too little to tell from the spread of the timings, so it stays at 1 ns (run L).
