@@ -35,11 +35,16 @@ Runs named in the tables:
   bound and with the 1 ns bound that commit 81d087f took.
 - run K: the model bench's blocks (``MODEL_BLOCKS_ONLY=1``) at tt and ss_hot on a copy of commit b05738d with
   ``tests/faults/bias_cascode_ref_wide.patch`` applied, and the model on their parameters.
-- run L: ``signoff sim`` at each corner of ``clk`` at a 500 ps step bound, ``step`` at 2 ns and ``sfdr`` at 2 ns
-  at commit 81d087f, against run G; and of ``settle`` at 2 ns, ``gain`` at 2 ns and ``loop`` with its step at
-  100 ps at commit 536ffaa, against run M.
+- run L: ``signoff sim`` of single benches against CI's runs, at each corner unless a corner is named: ``clk`` at
+  a 500 ps step bound, ``step`` at 2 ns and ``sfdr`` at 2 ns at commit 81d087f, against run G; ``settle`` at
+  2 ns, ``gain`` at 2 ns and ``loop`` with its step at 100 ps at commit 536ffaa, against run M; and at commit
+  9a29328, against run N and beside the committed decks at tt: ``step`` at 4 ns and read from the third clock,
+  ``gain`` read from the third sample of each level, ``clk`` at 1 ns and ``gain`` at 2 ns (tt), and ``hold`` at
+  10 ns (ff_hot).
 - run M: ``.ci/run`` on a clean clone of commit 55928c7 with an empty HOME, timed (see DR24).
 - run N: ``.ci/run`` on a clean clone of commit 9a29328 with an empty HOME, timed (see DR24).
+- run O: ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME, timed (see DR24); the figures of the
+  README and the datasheet.
 
 First round: the plan
 ---------------------
@@ -60,14 +65,14 @@ First round: the plan
      - p1a is the early tap AND p1, so only its fall is advanced; each NOR takes the other group's last-falling
        gated output.
      - ``clk`` at ff_cold and ff_hot: both gaps, ``advance_ns``
-     - both gaps 2.72 to 2.95 ns at ff_cold and ff_hot; advance 1.10 to 1.46 ns over the corners (run F)
+     - both gaps 2.72 to 2.95 ns at ff_cold and ff_hot; advance 1.10 to 1.46 ns over the corners (run O)
    * - DR2
      - Plain MOS delays spread 2.9x over the corners against the 3x that the 2 to 6 ns window allows.
      - high
      - Current-starved delay inverters biased from the bench current and loaded by MIM caps; both groups low with
        no bias.
      - ``clk`` at every corner (row ``nonoverlap``); the no-bias case in ``clk``
-     - gaps 2.72 to 3.79 ns over the corners (run F) and 2.50 to 3.88 ns at the crossings (Crossings of the operating ranges); with no bias every phase stays below 0.061 V once the supply has ramped (run F)
+     - gaps 2.72 to 3.79 ns over the corners (run O) and 2.50 to 3.88 ns at the crossings (Crossings of the operating ranges); with no bias every phase stays below 0.061 V once the supply has ramped (run F)
    * - DR3
      - In the reset-loop AC the bootstrap capacitor floats, so Cs's bottom plate and the loop's load are undefined.
      - medium
@@ -93,7 +98,7 @@ First round: the plan
      - high
      - lvt transmission gates; the NMOS sized so that its channel charge cancels the PMOS's on x.
      - ``loop``, ``settle`` at ss_cold and ss_hot; ``step`` at ff (offset)
-     - reset margin 60.9 deg and settling 0.0080 % at ss_cold, 0.0030 % at ss_hot; worst output error with offset 4.08 mV (ff_cold) (run F)
+     - reset margin 60.9 deg and settling 0.0074 % at ss_cold, 0.0029 % at ss_hot; worst output error with offset 4.07 mV (ff_cold) (run O)
    * - DR7
      - One isolated p-well on vin forward-biases the vin-to-Cb NMOS's junction and the main switch's body.
      - high
@@ -114,8 +119,8 @@ First round: the plan
      - The tester runs clk at 0.5 MHz or less; the stage's gain and offset come from levels A and B.
      - ``tm`` at every corner (the 50 pF pin, the tester clock at 0.5 MHz); ``loop`` with aten on; the tester
        procedure in the datasheet
-     - untrimmed gain TMGAIN and offset TMOFFSET mV over the corners, each read at the end of a 1 us p2 through the
-       50 pF pin; amplify margin with aten on and the pin TMPM deg (run G)
+     - untrimmed gain 1.9947 to 1.9988 and offset -1.08 to +4.44 mV over the corners, each read at the end of a
+       1 us p2 through the 50 pF pin; amplify margin with aten on and the pin 94.3 to 127.6 deg (run O)
    * - DR10
      - Settling budgeted as one pole with nominal capacitors misses at ss_hot; the reset residue was not in the
        budget or the reference.
@@ -123,7 +128,7 @@ First round: the plan
      - Both loops designed for 65 to 70 degrees; gm >= 1.4 mS at ss_hot; the ``settle`` reference lengthens p1a
        and p2.
      - ``settle`` at ss_hot; ``loop`` at every corner
-     - settling 0.0080 % at worst (ss_cold); amplify margin 73.9 deg and reset margin 60.9 deg at worst (run F)
+     - settling 0.0074 % at worst (ss_cold); amplify margin 73.9 deg and reset margin 60.9 deg at worst (run O)
    * - DR11
      - A PMOS stack sized cold leaves saturation at ss_hot with out = 1.2 V.
      - high
@@ -155,13 +160,13 @@ First round: the plan
      - high
      - clkgen keeps p1s low after power-up or a loss of bias until one p2 has parked bs at vcm.
      - ``stress`` case d; ``clk``: the bias returns in a p1 half
-     - p1s stays at 0.011 to 0.025 V until the first complete p2 after the bias returns (run F); in ``stress`` case d the main switch sees 1.71 V at most, and no device exceeds the bar
+     - p1s stays at 0.011 to 0.023 V until the first complete p2 after the bias returns (run O); in ``stress`` case d the main switch sees 1.71 V at most, and no device exceeds the bar
    * - R2
      - ``settle`` judged only the falling step, not the rise to 1.2 V, where the PMOS headroom is tightest.
      - medium
      - ``settle`` runs both directions, each against its own long-phase reference, and prints the larger error.
      - ``settle`` (row ``settling``)
-     - 0.0080 % at worst (ss_cold, the fall); the rise to 1.2 V is 0.0018 % at ss_hot (run F)
+     - 0.0074 % at worst (ss_cold, the fall); the rise to 1.2 V is 0.0038 % at worst (ss_cold) (run O)
    * - R3
      - The clk polarity was not stated, so the model, the controller and the user could read out at the end of p1.
      - medium
@@ -191,13 +196,11 @@ Second round: the first cut and the plan of the remaining work
      - The model bench writes ten digits and runs its transistor stage at tolerances where ten times tighter moves
        ``sfdr_delta_db`` by under 0.3 dB at every corner; the model carries the mechanism that sets the SFDR.
      - a recorded convergence run of the model bench; ``model_agreement`` at every corner
-     - the convergence run: the stage at reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-14 and a 1 ns bound,
-       and at ten times tighter (abstol kept), moved the transistor SFDR by 0.010 (tt), 0.070 (ss_cold), 0.007
-       (ss_hot), 0.061 (ff_cold) and 0.140 dB (ff_hot), and with it ``sfdr_delta_db``, whose model figure the
-       tightening does not touch (run I, commit 3cca089). The stage now runs at ngspice's abstol of 1e-12, a
-       hundred times that of the tight run: its SFDR lies 0.004, 0.036, 0.004, 0.071 and 0.231 dB from the tight
-       run's (run H; run N). ``sfdr_delta_db`` is NDELTA dB over the corners (run N); the mechanism and the five
-       attempts are in the design note "Model"
+     - the convergence run: the stage at its settings (reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-14, a
+       1 ns bound) and at ten times tighter (abstol kept) moved the transistor SFDR by 0.010 (tt), 0.070
+       (ss_cold), 0.007 (ss_hot), 0.061 (ff_cold) and 0.140 dB (ff_hot), and with it ``sfdr_delta_db``, whose
+       model figure the tightening does not touch (run I, commit 3cca089). ``sfdr_delta_db`` is 0.06 to 0.33 dB
+       over the corners (run O); the mechanism and the five attempts are in the design note "Model"
    * - DR16
      - A circuit fault in a drawn cell's schematic stops reaching the simulation once the cell is simulated from
        its layout: the Cf-on-bs patch either fails LVS or leaves the extracted gain at 2.00.
@@ -207,7 +210,7 @@ Second round: the first cut and the plan of the remaining work
        The second circuit fault is in the bias cell, which stays schematic (its cascode reference ten times too
        wide), caught by ``ota_gain``; it moves the model, whose gain curve comes from the OTA's DC transfer.
      - the ``faults`` check of ``signoff/inslew.toml`` and ``signoff/cappair.toml``; run K for the model
-     - all four faults are caught (run G): the top-level fault fails ``function_typical``, the layout fault
+     - all four faults are caught (run O): the top-level fault fails ``function_typical``, the layout fault
        ``cap_ratio``, the bias fault ``ota_gain`` and the controller fault ``logic_bench``; the bias fault moves the
        model's SFDR from 89.5 to 67.1 dBc at tt and from 77.4 to 59.6 dBc at ss_hot (run K)
    * - DR17
@@ -218,16 +221,17 @@ Second round: the first cut and the plan of the remaining work
        reads.
      - ``tmc`` bench; the tester procedure
      - the bench checks the outputs against the documented sequence at every falling edge: entry and exit at the
-       third falling edge, each step's count, tm falling mid-step and reset mid-sequence; ``failures`` 0 (run G). The
-       ``tm`` transient enters at the third falling edge after tm rises (9 us for tm at 4.5 us)
+       third falling edge, each step's count, tm falling mid-step and reset mid-sequence; ``failures`` 0 (run O). In
+       the ``tm`` transient reset-hold starts at 11.0 us at every corner, one clock after the select step that
+       the third falling edge after tm rises (at 4.5 us) starts
    * - DR18
      - Reset-hold never latches tsel when hold and tsel rise on one edge, so the bootswitch, not the test-input
        gate, stays on for the whole reset-hold.
      - high
      - tsel rises one clock ahead of hold, so a p2 latches it first.
      - ``tm`` bench at every corner; ``tmc`` checks the order
-     - in reset-hold p1s stays at TMP1S V at most and p1t is on, at every corner, so atest_in is sampled through
-       the test-input gate (run G); ``tmc`` checks that tsel leads hold by one clock
+     - in reset-hold p1s stays within 3.1 mV of ground and p1t is on, at every corner, so atest_in is sampled through
+       the test-input gate (run O); ``tmc`` checks that tsel leads hold by one clock
    * - DR19
      - The isolated wells' estimated junction capacitors would count twice once the bootswitch is extracted, and
        the top cannot reach those inner nodes.
@@ -242,7 +246,7 @@ Second round: the first cut and the plan of the remaining work
      - The leak was the Cb charger MCH, an lvt PMOS whose gate and source both sit at the boosted node while the
        switch is on (0.45 uA at ff_hot); it is a standard-Vt device now (62 fA).
      - ``hold`` (row ``hold_release``): a 20 us hold at ff_hot, then the first sample; ``settle`` at ff_hot
-     - the gate droops 2.4 mV in the 20 us hold at ff_hot, against 0.63 V before; the first sample after it is 0.55 mV from ideal (run F; run E for the droop); ``settle`` at ff_hot fell from 0.046 % to 0.00056 %, so the old figure was the reference's own droop
+     - the gate droops 2.4 mV in the 20 us hold at ff_hot, against 0.63 V before; the first sample after it is 0.54 mV from ideal (run O; run E for the droop); ``settle`` at ff_hot fell from 0.046 % to 0.00056 %, so the old figure was the reference's own droop
    * - DR21
      - ``bootlin`` measured the bench: its samples scattered 0.3 mV about a fitted sine, and HD2 moved by 7 dB
        with the time step and by 5 dB with the read time.
@@ -266,17 +270,16 @@ Second round: the first cut and the plan of the remaining work
      - Printed at every corner. Not reduced: halving the main switch would halve it, but would push k over 0.9,
        which the stress row cannot afford at ff; no row is at risk from the slew.
      - ``gain`` prints ``gap_excursion_mv``
-     - 125 to 224 mV over the corners, 107 to 249 mV at the crossings (run F, ``make crossings``)
+     - 125 to 224 mV over the corners (run O), 107 to 249 mV at the crossings (``make crossings``)
    * - DR24
      - CI's CPU time with extracted netlists, the drawn configurations, the model bench, ``tm`` and four faults
        could reach 115 to 195 core-minutes, 60 to 100 minutes on a 2-core machine.
      - medium
      - Total CPU time recorded at each landing and held under 100 core-minutes.
-     - the recorded ``.ci/run`` timing (run F)
-     - ``.ci/run`` on a clean clone of commit 9a29328 with an empty HOME took NWALL on 8 cores and NCPU of CPU
-       time (run N). With the model, the controller and the test mode first in, at commit 81d087f, it took
-       19 min 41 s and 108 min 26 s (run G); with the model's network at ngspice's own tolerances and wider step
-       bounds for ``clk`` and ``step``, 17 min 50 s and 105 min 35 s at commit 55928c7 (run M); then the model's
-       stage at ngspice's own abstol and wider bounds for ``settle`` and ``loop``. Each change was compared at
-       every corner first (runs H, I and L; the design note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at
-       commit 0544672 (run F)
+     - the recorded ``.ci/run`` timings (runs F, G, M, N and O)
+     - ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME took 15 min 6 s on 8 cores and 96 min 15 s of CPU
+       time, under the 100 core-minute cap (run O). With the model, the controller and the test mode first in, at commit 81d087f, it took
+       19 min 41 s and 108 min 26 s (run G); then 17 min 50 s and 105 min 35 s at commit 55928c7 (run M) and
+       16 min 2 s and 101 min 41 s at commit 9a29328 (run N), as step bounds were widened and simulated time
+       where nothing is read was cut, each change compared at every corner first (runs H, I and L; the design
+       note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at commit 0544672 (run F)

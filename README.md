@@ -26,7 +26,7 @@ extracted layouts.
 
 ## Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit MCOMMIT (run M), which runs `signoff run` on
+Every figure below was made by `.ci/run` on a clean clone of commit cf6fc87 (run O), which runs `signoff run` on
 the four configurations in `signoff/`. The OTA, the bootstrapped switch and the capacitor pair are drawn in Magic
 and simulated from their layouts' extraction (capacitance only) in every row; the clock generator, the bias cell,
 the transmission gates and the top level are simulated from their schematics, which is why signoff calls the
@@ -37,10 +37,37 @@ every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-READMETABLE
+| gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9983 V/V | tt | met |
+| closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9978 V/V | ss_hot | met |
+| closed-loop gain, mismatch (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 V/V | tt, sample 3 | met |
+| worst output sample error, offset included (`function`) | at most 10 mV | 4.0727 mV | ff_cold | met |
+| worst output sample error, mismatch (`function_mismatch`) | at most 10 mV | 1.627 mV | tt, sample 4 | met |
+| settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.0073762 % | ss_cold | met |
+| SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 77.431 dBc | ss_hot | met |
+| non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.7164 ns (largest 3.7857) | ff_hot | met |
+| amplify-loop phase margin (`phase_margin`) | at least 60 deg | 73.925 deg | ff_cold | met |
+| reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 60.93 deg | ss_cold | met |
+| amplify-loop phase margin, aten on and the 50 pF pin (`phase_margin_aten`, own) | at least 60 deg | 94.292 deg | ff_cold | met |
+| bootstrap device terminal difference (`bootstrap_stress`) | at most 2.05 V | 2.035 V | ff_cold | met |
+| bootswitch terminal difference over a test-mode run (`tm_stress`, own) | at most 2.05 V | 2.0343 V | ff_cold | met |
+| OTA open-loop gain, 0.6 to 1.2 V (`ota_gain`) | at least 60 dB | 64.153 dB | ss_hot | met |
+| power at 10 MS/s, bench bias included (`power`) | at most 2 mW | 0.74182 mW | tt | met |
+| first sample after a 20 us hold (`hold_release`, own) | at most 10 mV | 0.5442 mV | ff_hot | met |
+| untrimmed gain in test mode, 50 pF pin, 0.5 MHz (`tm_gain`, own) | 1.98 to 2.02 V/V | 1.9947 V/V | ss_hot | met |
+| untrimmed offset in test mode, magnitude (`tm_offset`, own) | at most 10 mV | 4.4356 mV | ff_cold | met |
+| SFDR of the model against the transistors (`model_agreement`) | at most 3 dB | 0.332 dB | tt | met |
+| SFDR of the real-number model (`sfdr_model`) | at least 66 dBc | 77.372 dBc | ss_hot | met (stretch) |
+| controller's self-checking bench, failed checks (`logic_bench`) | at most 0 | 0  | no corner | met |
+| controller, unknown outputs after reset (`logic_reset`) | at most 0 | 0  | no corner | met |
+| controller setup slack, routed, slow and fast, 5 % derate (`logic_setup`) | at least 0 ns | 9.1709 ns | no corner | met |
+| controller hold slack, routed (`logic_hold`) | at least 0 ns | 0.1714 ns | no corner | met |
+| controller routing violations (`logic_route`) | at most 0 | 0  | no corner | met |
+| input-referred noise, an estimate from .noise (`noise`) | at most 150 uV | 207.31 uV | ff_hot | missed (stretch) |
+| HD2 of the bootswitch alone, 100 kHz (`bootstrap_hd2`) | none | -69.605 dBc | ff_hot | recorded |
+| HD3 of the bootswitch alone, 100 kHz (`bootstrap_hd3`) | none | -88.342 dBc | ff_hot | recorded |
 
 Each drawn block also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in its own configuration,
-where its row is judged on the block alone, extracted (run M):
+where its row is judged on the block alone, extracted (run O):
 
 | block | area | row | limit | worst | where |
 |---|---|---|---|---|---|
@@ -86,8 +113,8 @@ on every configuration in `signoff/`):
 make check
 ```
 
-`.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit MCOMMIT
-with an empty HOME it took MWALL on 8 cores and MCPU of CPU time (run M). Outside CI: `make crossings` runs each
+`.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit cf6fc87
+with an empty HOME it took 15 min 6 s on 8 cores and 96 min 15 s of CPU time (run O). Outside CI: `make crossings` runs each
 block's shortest bench at the crossings of the ranges (some 10 minutes); `make model-records` runs the model on a
 4096-point spectrum and a slow ramp at every corner (doc/model-records.md); `make model-convergence` is the model
 bench at ten times tighter tolerances; `make plots` draws the datasheet's curves and `make layout-png` the layout

@@ -95,21 +95,50 @@ The five corners of every figure below: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C
 
 ## Electrical characteristics
 
-Over the five corners, from run M (`.ci/run`, every row of the specification and the project's own). The source
+Over the five corners, from run O (`.ci/run`, every row of the specification and the project's own). The source
 column says what was simulated: **ext** is the stage with the OTA, the bootstrapped switch and the capacitor pair
 extracted from their layouts (capacitance only) and the other blocks from their schematics; **model** is the
 real-number model; **RTL** and **routed cells** are the controller. Where a row is judged at one corner only, the
-other columns are empty; the mismatch rows are ten fixed-seed samples at tt. Each figure is the worst at its corner
-where a bench prints several (every gap, every output level).
+other columns show a dash; the mismatch rows are ten fixed-seed samples at tt, given as their range. Each figure is
+the worst at its corner where a bench prints several (every gap, every output level).
 
 | characteristic (row) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-CHARTABLE
+| gain-of-2 step response from power-up (`function_typical`) | 1.98 to 2.02 V/V | 1.9983 | - | - | - | - | ext |
+| closed-loop gain (`gain`) | 1.98 to 2.02 V/V | 1.9983 | 1.9983 | 1.9978 | 1.9984 | 1.9981 | ext |
+| closed-loop gain, mismatch (10 samples at tt) (`gain_mismatch`) | 1.98 to 2.02 V/V | 1.9975 to 1.999 |  |  |  |  | ext |
+| worst output sample error, offset included (`function`) | ≤ 10 mV | 1.4438 | 2.7387 | 1.161 | 4.0727 | 0.561 | ext |
+| worst output sample error, mismatch (10 samples at tt) (`function_mismatch`) | ≤ 10 mV | 1.3093 to 1.627 |  |  |  |  | ext |
+| settling error, 0.6 V step, both directions (`settling`) | ≤ 0.1 % | 0.0020672 | 0.0073762 | 0.002931 | 0.0032265 | 0.00055648 | ext |
+| SFDR, 0.6 Vpp output, 4.84 MHz (`sfdr`) | ≥ 60 dBc | 88.096 | 81.73 | 77.431 | 97.335 | 95.955 | ext |
+| input-referred noise (estimate; stretch) (`noise`) | ≤ 150 uV | 173.29 | 111.93 | 169.65 | 157.5 | 207.31 | ext |
+| non-overlap, smallest gap (`nonoverlap`) | 2 to 6 ns | 3.0261 | 3.56 | 3.3752 | 2.7348 | 2.7164 | ext |
+| amplify-loop phase margin (`phase_margin`) | ≥ 60 deg | 75.407 | 81.906 | 80.825 | 73.925 | 75.975 | ext |
+| reset-loop phase margin (`phase_margin_reset`) | ≥ 45 deg | 78.189 | 60.93 | 80.45 | 73.018 | 74.951 | ext |
+| amplify-loop phase margin, aten on, 50 pF pin (`phase_margin_aten`) | ≥ 60 deg | 96.447 | 102.34 | 101.84 | 94.292 | 94.679 | ext |
+| OTA open-loop gain, out 0.6 to 1.2 V (`ota_gain`) | ≥ 60 dB | 70.395 | 69.322 | 64.153 | 71.343 | 69.355 | ext |
+| bootswitch device terminal difference (`bootstrap_stress`) | ≤ 2.05 V | 1.8873 | 1.8925 | 1.8467 | 2.035 | 2.0323 | ext |
+| bootswitch terminal difference over a test-mode run (`tm_stress`) | ≤ 2.05 V | 1.8766 | 1.8859 | 1.8456 | 2.0343 | 2.0273 | ext |
+| first sample after a 20 us hold (`hold_release`) | ≤ 10 mV | - | - | - | - | 0.5442 | ext |
+| power at 10 MS/s, bias included (`power`) | ≤ 2 mW | 0.74182 | - | - | - | - | ext |
+| untrimmed gain in test mode (`tm_gain`) | 1.98 to 2.02 V/V | 1.9977 | 1.9956 | 1.9947 | 1.9988 | 1.9981 | ext |
+| untrimmed offset in test mode, magnitude (`tm_offset`) | ≤ 10 mV | 1.3421 | 2.388 | 1.0775 | 4.4356 | 0.4452 | ext |
+| bootswitch HD2, 100 kHz (recorded) (`bootstrap_hd2`) | none | -71.926 | -76.712 | -70.471 | -75.134 | -69.605 | ext |
+| bootswitch HD3, 100 kHz (recorded, not resolved) (`bootstrap_hd3`) | none | -92.547 | -94.261 | -91.478 | -106.17 | -88.342 | ext |
+| SFDR of the model (stretch) (`sfdr_model`) | ≥ 66 dBc | 89.523 | 81.839 | 77.372 | 101.38 | 96.278 | model |
+| SFDR, model against transistors (`model_agreement`) | ≤ 3 dB | 0.332 | 0.061 | 0.07 | 0.077 | 0.066 | ext + model |
+| controller bench, failed checks (`logic_bench`) | ≤ 0  | 0 | - | - | - | - | RTL + model |
+| controller, unknown outputs after reset (`logic_reset`) | ≤ 0  | 0 | - | - | - | - | RTL |
+| controller setup slack, routed (`logic_setup`) | ≥ 0 ns | 9.1709 | - | - | - | - | routed cells |
+| controller hold slack, routed (`logic_hold`) | ≥ 0 ns | 0.1714 | - | - | - | - | routed cells |
+| controller routing violations (`logic_route`) | ≤ 0  | 0 | - | - | - | - | routed cells |
 
 Corners: tt 1.8 V, 27 C; ss 1.62 V with high resistors and capacitors; ff 1.98 V with low ones; cold -40 C, hot
 85 C. The noise figure is an estimate, since ngspice has no periodic noise analysis: the `noise` bench adds, in
 power, the noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from
-`.noise` with the switches held. The bootstrapped switch's HD2 and HD3 are those of the switch alone at 100 kHz,
+`.noise` with the switches held. The `sfdr` row's bench runs at the tolerances of the other stage benches, which
+resolve its 60 dBc limit; the model bench runs the same stimulus at tolerances that resolve microvolt spurs, and
+gives 77.4 to 101.5 dBc (the table under "Real-number model"). The bootstrapped switch's HD2 and HD3 are those of the switch alone at 100 kHz,
 read from its held value; a plain transmission gate of the same on-resistance gives HD2 of -23 to -52 dBc. Its HD3
 (1 to 6 uV) is not resolved by the simulation.
 
@@ -144,14 +173,14 @@ phase waveforms (tracking, gap start, tail law).
 
 | corner | transistors, SFDR (dBc) | model, SFDR (dBc) | difference (dB) | 10x tighter, transistors (dBc) |
 |---|---|---|---|---|
-| tt | 89.19 | 89.53 | 0.34 | 89.18 |
-| ss_cold | 81.78 | 81.86 | 0.09 | 81.85 |
-| ss_hot | 77.44 | 77.37 | 0.08 | 77.44 |
-| ff_cold | 101.45 | 101.11 | 0.35 | 101.39 |
-| ff_hot | 96.34 | 96.33 | 0.02 | 96.48 |
+| tt | 89.19 | 89.52 | 0.33 | 89.18 |
+| ss_cold | 81.78 | 81.84 | 0.06 | 81.85 |
+| ss_hot | 77.44 | 77.37 | 0.07 | 77.44 |
+| ff_cold | 101.45 | 101.38 | 0.08 | 101.39 |
+| ff_hot | 96.34 | 96.28 | 0.07 | 96.48 |
 
-The table is run I (the `model` bench at each corner, commit 498eaec; the last column at commit 3cca089, whose
-transistor stage is the same): the stage (**ext**) and the model (**model**) on the sfdr bench's 64 samples of a
+The table is run O (the `model` bench at each corner, commit cf6fc87; the last column is run I at commit 3cca089,
+whose transistor stage is the same): the stage (**ext**) and the model (**model**) on the sfdr bench's 64 samples of a
 0.3 Vpp sine at 4.84 MHz, both read at the clk rise; the limit on the difference is 3 dB. The largest spur is HD2 at
 every corner, 2.5 to 40 uV. Within the model it is the sum of terms of either sign: the sample error's bend with
 the slope, the OTA's curve, and the tail after a fall. At ff_cold the tail's slope term alone is larger than the
@@ -163,9 +192,9 @@ its settled output follows the OTA's curve only over 0.57 to 1.23 V. `make model
 long for the transistors at every corner: a 4096-point spectrum and a slow ramp through the input range (gain and
 integral nonlinearity), listed in "Long records on the model" (doc/model-records.md).
 
-On the model (`make model-records` at commit 55928c7, the parameters of each corner from the model bench's blocks):
-the 4096-point spectrum gives SFDR of 77.4 (ss_hot) to 101.1 dBc (ff_cold), HD2 the largest spur at every corner,
-and the slow ramp a gain of 1.99773 to 1.99840 with an integral nonlinearity of 6.2 to 39.2 uV (ss_hot, at
+On the model (`make model-records` at commit cf6fc87, the parameters of each corner from the model bench's blocks):
+the 4096-point spectrum gives SFDR of 77.4 (ss_hot) to 101.4 dBc (ff_cold), HD2 the largest spur at every corner,
+and the slow ramp a gain of 1.99773 to 1.99840 with an integral nonlinearity of 6.0 to 39.3 uV (ss_hot, at
 1.05 V, out = 1.2 V, where the OTA's gain is lowest: 64.2 dB in `ota_gain`).
 
 ## Test mode and the production tester
@@ -208,16 +237,34 @@ since the two levels lie 0.15 V either side of vcm. The limits are the specifica
 the magnitude of the offset at most 10 mV (the `function` limit). The reset-hold reading is recorded, not judged:
 it is vcm plus the OTA's own offset, which the stage cancels in normal use.
 
-TMFIGURES
+The test mode through the transistors (`tm`, run O), each corner with the tester clock at 0.5 MHz, 50 pF on
+atest_out, the tester's levels through 50 ohm and the controller's logic acting in the run (d_cosim); every
+reading at the end of the step's last p2, 1 ns before clk rises:
+
+| corner | reset-hold reading (V) | out_A (V) | out_B (V) | gain (V/V) | offset (mV) | p1s in reset-hold, highest | bootswitch, largest difference (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.89995 | 0.60169 | 1.20099 | 1.99767 | +1.34 | 3.1 mV | 1.8766 |
+| ss_cold | 0.89997 | 0.60305 | 1.20172 | 1.99557 | +2.39 | 0.0 mV | 1.8859 |
+| ss_hot | 0.89994 | 0.59971 | 1.19813 | 1.99473 | -1.08 | 3.1 mV | 1.8456 |
+| ff_cold | 0.89996 | 0.60462 | 1.20425 | 1.99877 | +4.44 | 2.6 mV | 2.0343 |
+| ff_hot | 0.89993 | 0.60073 | 1.20016 | 1.99809 | +0.45 | 3.0 mV | 2.0273 |
+
+The reset-hold reading is vcm plus the OTA's own offset (under 0.1 mV at every corner). In reset-hold p1s, the
+bootstrapped switch's phase, stays within 3.1 mV of ground and the test-input gate's p1t is on from the first clk
+rise, so reset-hold samples atest_in through that gate. The bootstrapped switch's largest terminal difference over
+the whole run, entry and exit included, stays within the 2.05 V limit. With aten on and the 50 pF pin, the amplify
+loop keeps 94 to 128 degrees of phase margin (`loop`, run O).
 
 ## What is not met yet
 
 Every row of the specification is met at every corner except the stretch row `noise` (150 uV): the estimate is
-NOISEFIG. These stand in `signoff/pending`, which CI prints, each with its best figure:
+112 to 207 uV (ff_hot worst), over 150 uV at four corners. What is not met stands in `signoff/pending`, which CI
+prints, each with its best figure:
 
-- noise (stretch row): missed at four corners; the estimate, not a simulation of the sampled noise, sets it.
+- noise (stretch row): missed at four corners; the figure is an estimate (see above), and no redesign for it is
+  recorded.
 - The design targets of the review that are not met: the generator's gates take about 30 % of each gap against a
-  target of 20 % (the gaps themselves are 2.7 to 3.6 ns, inside the 2 to 6 ns row); during the supply ramp one
+  target of 20 % (the gaps themselves are 2.7 to 3.8 ns, inside the 2 to 6 ns row); during the supply ramp one
   junction of the bootstrapped switch's capacitor charger goes 0.40 to 0.72 V forward against a target of 0.3 V
   (after the ramp every junction stays within 0.28 V).
 - The bootstrapped switch's HD3 alone is not resolved (see above).
@@ -226,12 +273,13 @@ The long records on the model (a 4096-point spectrum and a ramp) are the model's
 
 ## Runs
 
-- run M: `.ci/run` on a clean clone of commit MCOMMIT, with an empty HOME: `make all`, the tests, and `signoff run`
+- run O: `.ci/run` on a clean clone of commit cf6fc87, with an empty HOME: `make all`, the tests, and `signoff run`
   of `signoff/inslew.toml`, `signoff/ota.toml`, `signoff/bootswitch.toml` and `signoff/cappair.toml`; every
   figure of the characteristics and of the test mode.
-- run I: `signoff sim signoff/inslew.toml model` at each corner, commit 498eaec (the model table), and the same at
-  commit 3cca089 with `MODEL_TIGHTEN=10` (the convergence column).
-- `make model-records` at commit 498eaec: "Long records on the model" (doc/model-records.md).
+- run I: `signoff sim signoff/inslew.toml model` at each corner at commit 3cca089 with `MODEL_TIGHTEN=10` (the
+  convergence column of the model table).
+- run H: the model's diagnosis, decks written for it and not committed (the design note "Model").
+- `make model-records` at commit cf6fc87: "Long records on the model" (doc/model-records.md).
 - `make plots` at the commit that each picture names in its bottom line.
 
 The design review (doc/design_review.rst) lists these and the earlier runs, and the design notes

@@ -197,18 +197,12 @@ which moved the network's HD2 by 0.08 uV at ff_cold and 0.07 uV at ss_cold again
    ss_hot, 0.26 at ff_cold and 0.16 dB at ff_hot (run I). With the network at ngspice's own charge tolerance, to
    save CI time (commit 498eaec): 0.34, 0.09, 0.08, 0.35 and 0.02 dB (run I). This is the model as it stands.
 
-**The transistor figure is the stage's, not the solver's.** At reltol 1e-4, vntol 1e-6, chgtol 1e-17, abstol
-1e-14 and a 1 ns bound, ten times tighter (abstol kept, since at 1e-15 ngspice stops with "timestep too small")
-moved the stage's SFDR by 0.01 to 0.14 dB (run I). Against that tight run, looser settings gave (run H): ngspice's
-own abstol of 1e-12, 0.004 to 0.23 dB (ff_hot), taken to save CI time; ngspice's own chgtol, 4.9 dB at ff_cold and
-2.1 dB at ff_hot, and chgtol 1e-16, 0.32 dB at ff_cold, both not taken. The bench now runs its stage at reltol
-1e-4, vntol 1e-6, chgtol 1e-17, abstol 1e-12 and a 1 ns bound.
-
-**A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
-(`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
-OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner (the `faults` check). The model's gain
-curve comes from the OTA's DC transfer, so its SFDR moves with it: from 89.5 to 67.1 dBc at tt and from 77.4 to
-59.6 dBc at ss_hot (run K: the model bench's blocks on the faulted bias cell, the model on their parameters).
+**The transistor figure is the stage's, not the solver's.** The bench runs its stage at reltol 1e-4, vntol 1e-6,
+chgtol 1e-17, abstol 1e-14 and a 1 ns bound; ten times tighter (abstol kept, since at 1e-15 ngspice stops with
+"timestep too small") moved its SFDR by 0.01 to 0.14 dB (run I). Looser settings were tried against that tight
+run and not kept: ngspice's own chgtol moved ff_cold by 4.9 dB and ff_hot by 2.1 dB, chgtol 1e-16 moved ff_cold by
+0.32 dB, and a 2 ns bound saved no time (run H); ngspice's own abstol of 1e-12 moved ff_cold by 0.33 dB in CI and
+saved no time there either (run N), though a single run had been 0.07 dB off and a fifth faster (run H).
 
 ## Test mode
 
@@ -298,13 +292,19 @@ phases (some 215 s). What was cut, each compared at every corner before it was t
 - `clk` bounded at 500 ps instead of 200 ps: the smallest gap moved by under 3 ps (run L).
 - `step` bounded at 2 ns instead of 1 ns: the worst error moved by under 6 uV (run L).
 
-That left 105.6 core-minutes (run M), less of a cut than the timings of single runs had promised. A second
-round:
-- the model's transistor stage at ngspice's own abstol (1e-12 for 1e-14): about 20 % faster, and its SFDR within
-  0.23 dB of the tight run (see above).
-- `settle` bounded at 2 ns instead of 1 ns: the error moved by under 0.0021 % of the step (run L).
-- `loop`'s step response bounded at 100 ps instead of 20 ps: the reset network's overshoot moved by under 0.02
-  points of a percent; the margins come from its AC analyses (run L).
+That left 105.6 core-minutes (run M), less of a cut than the timings of single runs had promised (those were
+timed beside other runs of this work, not inside CI). A second round took `settle` to a 2 ns bound (the
+error moved by under 0.0021 % of the step) and `loop`'s step response to 100 ps (the reset network's overshoot
+moved by under 0.02 points of a percent; the margins come from its AC analyses), and the model's stage to
+ngspice's own abstol, which was undone (above): 101.7 core-minutes (run N). A third round cut simulated time where
+nothing is read (run L):
+- `step` reads from the third clock after the clock starts, not the tenth: at tt the output was within 6 uV of
+  its later value from the first clock on; the worst error moved by under 2 uV and the gain by under 0.00002.
+- `gain` reads the third sample of each level, not the fifth: the gain moved by 0.00002 at most.
+- `hold` bounded at 10 ns instead of 1 ns through its 20 us hold: the first sample moved by 9 uV.
+- the model's phases kept within 0.5 mV instead of 0.2 mV (see "The generator's phases set the last few
+  microvolts").
 
-`sfdr` at a 2 ns bound saved a tenth to a sixth of its time and moved SFDR by up to 1.2 dB, so it stays at 1 ns;
-`gain` at 2 ns saved too little to tell from the spread of the timings, so it stays at 1 ns (run L).
+Wider bounds that saved little were not taken (run L): `sfdr` at 2 ns saved a tenth to a sixth of its time and
+moved SFDR by up to 1.2 dB; `gain` at 2 ns and `clk` at 1 ns saved nothing that could be told from the spread of
+the timings; `step` at 4 ns saved a tenth and moved the worst error by 24 uV.
