@@ -45,6 +45,8 @@ Runs named in the tables:
 - run N: ``.ci/run`` on a clean clone of commit 9a29328 with an empty HOME, timed (see DR24).
 - run O: ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME, timed (see DR24); the figures of the
   README and the datasheet.
+- run P: ``.ci/run`` on a clean clone of commit a63ed8a with an empty HOME, timed (see DR24); the design and its
+  benches are those of commit cf6fc87, and only documents and pictures differ.
 
 First round: the plan
 ---------------------
@@ -278,7 +280,9 @@ Second round: the first cut and the plan of the remaining work
      - Total CPU time recorded at each landing and held under 100 core-minutes.
      - the recorded ``.ci/run`` timings (runs F, G, M, N and O)
      - ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME took 15 min 6 s on 8 cores and 96 min 15 s of CPU
-       time, under the 100 core-minute cap (run O). With the model, the controller and the test mode first in, at commit 81d087f, it took
+       time, under the 100 core-minute cap (run O); the same design and benches took 15 min 47 s and 101 min 1 s
+       in a second run (run P, commit a63ed8a), over it. Between runs of one commit the CPU time spreads by some
+       5 %, so the cap is not held with margin; the pending list carries it. With the model, the controller and the test mode first in, at commit 81d087f, it took
        19 min 41 s and 108 min 26 s (run G); then 17 min 50 s and 105 min 35 s at commit 55928c7 (run M) and
        16 min 2 s and 101 min 41 s at commit 9a29328 (run N), as step bounds were widened and simulated time
        where nothing is read was cut, each change compared at every corner first (runs H, I and L; the design

@@ -114,7 +114,9 @@ make check
 ```
 
 `.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit cf6fc87
-with an empty HOME it took 15 min 6 s on 8 cores and 96 min 15 s of CPU time (run O). Outside CI: `make crossings` runs each
+with an empty HOME it took 15 min 6 s on 8 cores and 96 min 15 s of CPU time (run O); a second run of the same
+design took 15 min 47 s and 101 min 1 s (run P), over the 100 core-minutes that the design review sets (DR24),
+which `signoff/pending` lists. Outside CI: `make crossings` runs each
 block's shortest bench at the crossings of the ranges (some 10 minutes); `make model-records` runs the model on a
 4096-point spectrum and a slow ramp at every corner (doc/model-records.md); `make model-convergence` is the model
 bench at ten times tighter tolerances; `make plots` draws the datasheet's curves and `make layout-png` the layout

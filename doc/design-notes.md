@@ -305,6 +305,11 @@ nothing is read (run L):
 - the model's phases kept within 0.5 mV instead of 0.2 mV (see "The generator's phases set the last few
   microvolts").
 
+That gave 96.2 core-minutes (run O), but a second run of the same design and benches took 101.0 (run P): the
+CPU time of one commit spreads by some 5 % between runs, so the cap is not held with margin. What is left is
+simulated where it is read: the model's transistor stage (about 30 % of CI), its sampling network, the `sfdr`
+record and the mismatch samples of `step` and `gain`; none of the remaining bounds saves time (below).
+
 Wider bounds that saved little were not taken (run L): `sfdr` at 2 ns saved a tenth to a sixth of its time and
 moved SFDR by up to 1.2 dB; `gain` at 2 ns and `clk` at 1 ns saved nothing that could be told from the spread of
 the timings; `step` at 4 ns saved a tenth and moved the worst error by 24 uV.
