@@ -175,8 +175,8 @@ First round: the plan
      - clk high is the p1 group (sampling), clk low is p2; the output is valid at the rising clk edge that ends p2.
      - every whole-stage bench reads at the clk rise; the model bench reads the model and the transistors at the same
        edge; the controller's bench reads 1 ns before it
-     - stated in the pin tables of the README and the datasheet; the model (``model_agreement`` met at every corner,
-       run I) and the controller (``logic_bench`` met, run G) follow it
+     - stated in the pin tables of the README and the datasheet; the model (``model_agreement`` met at every corner)
+       and the controller (``logic_bench`` met) follow it (run O)
 
 Second round: the first cut and the plan of the remaining work
 --------------------------------------------------------------
@@ -278,12 +278,12 @@ Second round: the first cut and the plan of the remaining work
        could reach 115 to 195 core-minutes, 60 to 100 minutes on a 2-core machine.
      - medium
      - Total CPU time recorded at each landing and held under 100 core-minutes.
-     - the recorded ``.ci/run`` timings (runs F, G, M, N and O)
+     - the recorded ``.ci/run`` timings (runs F, G, M, N, O and P)
      - ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME took 15 min 6 s on 8 cores and 96 min 15 s of CPU
        time, under the 100 core-minute cap (run O); the same design and benches took 15 min 47 s and 101 min 1 s
        in a second run (run P, commit a63ed8a), over it. Between runs of one commit the CPU time spreads by some
-       5 %, so the cap is not held with margin; the pending list carries it. With the model, the controller and the test mode first in, at commit 81d087f, it took
-       19 min 41 s and 108 min 26 s (run G); then 17 min 50 s and 105 min 35 s at commit 55928c7 (run M) and
+       5 %, so the cap is not held with margin; the pending list carries it. With the model, the controller and
+       the test mode first in, at commit 81d087f, it took 19 min 41 s and 108 min 26 s (run G); then 17 min 50 s and 105 min 35 s at commit 55928c7 (run M) and
        16 min 2 s and 101 min 41 s at commit 9a29328 (run N), as step bounds were widened and simulated time
        where nothing is read was cut, each change compared at every corner first (runs H, I and L; the design
        note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at commit 0544672 (run F)

@@ -28,11 +28,12 @@ save v(clk) v(vdd) v(p1a) v(p1a_b) v(p1) v(p1_b) v(p1s) v(p1s_b) v(p2) v(p2_b)
 * the third period, so that p1s has come on (it waits for one p2 after power-up)
 tran 0.01n 320n 0 0.05n
 * the eight phases on a 10 ps grid, whose third period (200 to 300 ns) model/bench.py plays into track_clocked
+set source = $curplot
 linearize v(p1a) v(p1a_b) v(p1) v(p1_b) v(p1s) v(p1s_b) v(p2) v(p2_b)
 set numdgt=8
 set wr_singlescale
 wrdata phases.txt v(p1a) v(p1a_b) v(p1) v(p1_b) v(p1s) v(p1s_b) v(p2) v(p2_b)
-setplot tran1
+setplot $source
 let h = v(vdd)[0] / 2
 meas tran t_fall when v(clk)=h fall=1 from=240n
 meas tran t_p1a when v(p1a)=h fall=1 from=240n

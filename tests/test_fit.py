@@ -172,10 +172,6 @@ class Params(unittest.TestCase):
                 fit.write_params(path, {"g0": math.inf})
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class Corners(unittest.TestCase):
     def test_trapezoid(self):
         # a phase edge: low, a 0.2 ns ramp, high; on a 10 ps grid the corners are all that is kept
@@ -212,3 +208,7 @@ class Corners(unittest.TestCase):
             fit.corners(t, t[:5], 1e-3)
         with self.assertRaises(fit.FitError):
             fit.corners(t, t, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

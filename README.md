@@ -96,8 +96,8 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 You need the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys,
 Python 3 with NumPy, GNU make, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (for
 the controller's flow), and `signoff`, the project's sign-off tool. `signoff` is not part of this repository; the
-project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`.
+project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`.
 
 Build the netlists and the layouts, and run the stage at the typical corner (the gain-of-2 step response from
 power-up):
@@ -116,8 +116,8 @@ make check
 `.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit cf6fc87
 with an empty HOME it took 15 min 6 s on 8 cores and 96 min 15 s of CPU time (run O); a second run of the same
 design took 15 min 47 s and 101 min 1 s (run P), over the 100 core-minutes that the design review sets (DR24),
-which `signoff/pending` lists. Outside CI: `make crossings` runs each
-block's shortest bench at the crossings of the ranges (some 10 minutes); `make model-records` runs the model on a
+which `signoff/pending` lists. Outside CI: `make crossings` runs each block's shortest bench at the crossings of
+the ranges (some 10 minutes); `make model-records` runs the model on a
 4096-point spectrum and a slow ramp at every corner (doc/model-records.md); `make model-convergence` is the model
 bench at ten times tighter tolerances; `make plots` draws the datasheet's curves and `make layout-png` the layout
 pictures; `make tmc` and `make flow` run the controller's benches and its OpenROAD flow alone.

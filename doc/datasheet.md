@@ -133,14 +133,14 @@ the worst at its corner where a bench prints several (every gap, every output le
 | controller hold slack, routed (`logic_hold`) | ≥ 0 ns | 0.1714 | - | - | - | - | routed cells |
 | controller routing violations (`logic_route`) | ≤ 0  | 0 | - | - | - | - | routed cells |
 
-Corners: tt 1.8 V, 27 C; ss 1.62 V with high resistors and capacitors; ff 1.98 V with low ones; cold -40 C, hot
-85 C. The noise figure is an estimate, since ngspice has no periodic noise analysis: the `noise` bench adds, in
-power, the noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from
-`.noise` with the switches held. The `sfdr` row's bench runs at the tolerances of the other stage benches, which
-resolve its 60 dBc limit; the model bench runs the same stimulus at tolerances that resolve microvolt spurs, and
-gives 77.4 to 101.5 dBc (the table under "Real-number model"). The bootstrapped switch's HD2 and HD3 are those of the switch alone at 100 kHz,
-read from its held value; a plain transmission gate of the same on-resistance gives HD2 of -23 to -52 dBc. Its HD3
-(1 to 6 uV) is not resolved by the simulation.
+Corners: tt 1.8 V, 27 C; ss 1.62 V with high resistors and capacitors; ff 1.98 V with low ones; cold -40 C, hot 85
+C. The noise figure is an estimate, since ngspice has no periodic noise analysis: the `noise` bench adds, in power,
+the noise of the charge frozen on x at the fall of p1a and the amplify-phase noise at the output, each from `.noise`
+with the switches held. The `sfdr` row's bench runs at the tolerances of the other stage benches, which resolve its
+60 dBc limit; the model bench runs the same stimulus at tolerances that resolve microvolt spurs, and gives 77.4 to
+101.5 dBc (the table under "Real-number model"). The bootstrapped switch's HD2 and HD3 are those of the switch alone
+at 100 kHz, read from its held value; a plain transmission gate of the same on-resistance gives HD2 of -23 to -52
+dBc. Its HD3 (1 to 6 uV) is not resolved by the simulation.
 
 ## Main curves
 
@@ -180,9 +180,9 @@ phase waveforms (tracking, gap start, tail law).
 | ff_hot | 96.34 | 96.28 | 0.07 | 96.48 |
 
 The table is run O (the `model` bench at each corner, commit cf6fc87; the last column is run I at commit 3cca089,
-whose transistor stage is the same): the stage (**ext**) and the model (**model**) on the sfdr bench's 64 samples of a
-0.3 Vpp sine at 4.84 MHz, both read at the clk rise; the limit on the difference is 3 dB. The largest spur is HD2 at
-every corner, 2.5 to 40 uV. Within the model it is the sum of terms of either sign: the sample error's bend with
+whose transistor stage is the same): the stage (**ext**) and the model (**model**) on the sfdr bench's 64 samples of
+a 0.3 Vpp sine at 4.84 MHz, both read at the clk rise; the limit on the difference is 3 dB. The largest spur is HD2
+at every corner, 2.5 to 40 uV. Within the model it is the sum of terms of either sign: the sample error's bend with
 the slope, the OTA's curve, and the tail after a fall. At ff_cold the tail's slope term alone is larger than the
 spur (without it the model's HD2 went from 3.7 to 0.65 uV, run H), so there a small error in one term moves the
 figure by decibels.
@@ -222,7 +222,8 @@ p2: reset-hold then samples atest_in through the test-input gate, and the bootst
 p2 of each step still holds the previous step's sample, so the tester reads each level at the end of the step's
 last p2 (the fourth). After tm falls, tsel, hold and aten return low at the third falling edge; the first sample
 after test mode is not valid, since the bootstrapped switch waits for one p2 to park Cs's bottom plate at vcm.
-rst_n low forces the normal step at once; its release acts on a falling clk edge.
+rst_n low forces the normal step at once; its release passes two flops on the falling clk edge, so the controller
+leaves reset at the second falling edge after rst_n rises.
 
 **Timing at 0.5 MHz.** Each clock is 2 us: p1 while clk is high (1 us), p2 while it is low (1 us). With tm raised
 in a p1, select runs from the third falling edge, reset-hold 2 us later, level A 8 us after that and level B

@@ -195,7 +195,8 @@ which moved the network's HD2 by 0.08 uV at ff_cold and 0.07 uV at ss_cold again
    3cca089). There the ramp phases leave the network's HD2 a microvolt above the stage's.
 5. The network driven by the generator's recorded phases (commit b05738d): 0.34 dB at tt, 0.10 at ss_cold, 0.07 at
    ss_hot, 0.26 at ff_cold and 0.16 dB at ff_hot (run I). With the network at ngspice's own charge tolerance, to
-   save CI time (commit 498eaec): 0.34, 0.09, 0.08, 0.35 and 0.02 dB (run I). This is the model as it stands.
+   save CI time (commit 498eaec): 0.34, 0.09, 0.08, 0.35 and 0.02 dB (run I). With its phases kept within 0.5 mV
+   instead of 0.2 mV (commit cf6fc87): 0.33, 0.06, 0.07, 0.08 and 0.07 dB (run O). This is the model as it stands.
 
 **The transistor figure is the stage's, not the solver's.** The bench runs its stage at reltol 1e-4, vntol 1e-6,
 chgtol 1e-17, abstol 1e-14 and a 1 ns bound; ten times tighter (abstol kept, since at 1e-15 ngspice stops with
@@ -203,6 +204,17 @@ chgtol 1e-17, abstol 1e-14 and a 1 ns bound; ten times tighter (abstol kept, sin
 run and not kept: ngspice's own chgtol moved ff_cold by 4.9 dB and ff_hot by 2.1 dB, chgtol 1e-16 moved ff_cold by
 0.32 dB, and a 2 ns bound saved no time (run H); ngspice's own abstol of 1e-12 moved ff_cold by 0.33 dB in CI and
 saved no time there either (run N), though a single run had been 0.07 dB off and a fifth faster (run H).
+
+**A block that stopped at ff_cold.** With the stage's abstol of 1e-14, the sampling network on ramp phases stopped
+at ff_cold with "timestep too small" at a phase source (the first model runs of this round, before commit 3cca089).
+The network keeps ngspice's own abstol of 1e-12. `make model-records` stopped for the same session's blocks-only run, since signoff exits 1 when no row's figure is
+printed; the target now runs past that exit, and records.py fails for a corner without parameters.
+
+**A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
+(`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
+OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner (the `faults` check, run O). The model's
+gain curve comes from the OTA's DC transfer, so its SFDR moves with it: from 89.5 to 67.1 dBc at tt and from 77.4
+to 59.6 dBc at ss_hot (run K: the model bench's blocks on the faulted bias cell, the model on their parameters).
 
 ## Test mode
 
