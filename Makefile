@@ -13,7 +13,7 @@ DRAWN := ota bootswitch cappair
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout cosim layout-png plots model-records model-convergence crossings symbols clkgen-schematic tmc flow test signoff check clean
+.PHONY: all netlists layout cosim layout-png plots model-records model-convergence crossings symbols clkgen-schematic tmc flow tm-timing test signoff check clean
 
 all: netlists layout cosim
 
@@ -100,6 +100,12 @@ tmc:
 # the controller through the stock OpenROAD flow, as signoff runs it (bench flow); work in build/flow
 flow:
 	flow/run.sh build/flow
+
+# the routed controller's clk-to-output delays and edges at the stage's corners, which the tm bench takes (after make
+# flow); the SDC's falling clk edge is at 50 ns
+tm-timing:
+	RESULTS=build/flow/orfs/results/sky130hd/tmctl/base LIB=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib \
+	  openroad -exit -no_init flow/output_timing.tcl | awk '/^== /{corner = $$2; port = $$3} / \(out\)$$/{print corner, port, "delay_ns", $$3 - 50, "slew_ns", $$1}'
 
 test: netlists
 	$(PYTHON) tests/run.py

@@ -24,14 +24,31 @@ vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm tm 0 pwl(0 0 4.5u 0 4.501u {vdd} 29.5u {vdd} 29.501u 0)
 
 * tmctl, compiled by Icarus (make cosim), on the stage's clk pin
-* Bridge delays: 0.1 ns input buffer, 1 ns flop clock-to-output with its wiring, 0.3 ns output edges.
+* Output delays and edges from the routed controller's timing (make tm-timing, run R1 in the design notes): the
+* latest clk-fall-to-output arrival at the kit's Liberty nearest the corner, less the 0.1 ns input bridge and half
+* the output ramp, whose 0-100 % time is the Liberty's 20-80 % slew over 0.6. The supply picks the corner; at 1.62 V
+* and 1.98 V the cold Liberty, whose edges are the later, stands for both temperatures. aten_b comes from its own
+* flop and lags the others by 0.1 to 0.5 ns.
+.param t_out = {vdd < 1.7 ? 1.634n : (vdd > 1.9 ? 0.489n : 0.766n)}
+.param t_out_b = {vdd < 1.7 ? 2.120n : (vdd > 1.9 ? 0.576n : 0.919n)}
+.param t_edge = {vdd < 1.7 ? 1.747n : (vdd > 1.9 ? 0.628n : 0.830n)}
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model tmctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tmctl_cosim.vvp"] delay=1n
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=300p t_fall=300p
+* The Icarus shim reports a time reversal when its own delay is 1 ps, since ngspice then rejects the step that
+* holds the clk edge; 0.3 ns of the delay stays in d_cosim and the rest is in the output buffers.
+.model tmctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tmctl_cosim.vvp"] delay=0.3n
+.model out_delay d_buffer rise_delay={t_out - 0.3n} fall_delay={t_out - 0.3n}
+.model out_delay_b d_buffer rise_delay={t_out_b - 0.3n} fall_delay={t_out_b - 0.3n}
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={t_edge} t_fall={t_edge}
 alin [clk rst_n tm] [d_clk d_rst_n d_tm] logic_in
-actl [d_clk d_rst_n d_tm] [d_tsel d_hold d_aten d_aten_b d_tstep1 d_tstep0] tmctl
-* The outputs are 0 in the operating point and take their reset values 1.3 ns later; until then aten_b low
-* leaves the pin on out through the PMOS, both at the one DC level.
+actl [d_clk d_rst_n d_tm] [q_tsel q_hold q_aten q_aten_b q_tstep1 q_tstep0] tmctl
+adly_tsel q_tsel d_tsel out_delay
+adly_hold q_hold d_hold out_delay
+adly_aten q_aten d_aten out_delay
+adly_aten_b q_aten_b d_aten_b out_delay_b
+adly_tstep1 q_tstep1 d_tstep1 out_delay
+adly_tstep0 q_tstep0 d_tstep0 out_delay
+* The outputs are 0 in the operating point and take their reset values after the first delays; until then aten_b
+* low leaves the pin on out through the PMOS, both at the one DC level.
 alout [d_tsel d_hold d_aten d_aten_b d_tstep1 d_tstep0] [tsel hold aten aten_b tstep1 tstep0] logic_out
 
 * tester, outside the IP and so behavioural: it reads tstep as clk rises, at the end of each p2, and drives

@@ -10,7 +10,7 @@ module tmctl_cosim (
     output logic [0:5] q      // tsel hold aten aten_b tstep[1] tstep[0]
 );
 
-  tmctl #(.STEP_CLOCKS(4)) u_tmctl (
+  tmctl u_tmctl (
       .clk   (ctl[0]),
       .rst_n (ctl[1]),
       .tm    (ctl[2]),

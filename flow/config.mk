@@ -11,7 +11,7 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/tmctl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/tmctl.sdc
 # abc takes ps; the SDC's period is in ns
-export ABC_CLOCK_PERIOD_IN_PS = 2000000
+export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # timing at both ends: the slowest and the fastest of the kit's Liberty near 1.62 to 1.98 V, -40 to 85 C
 # (ss at 1.60 V is slower cold than hot; no Liberty is made at 1.98 V, ff at 1.95 V is the nearest)

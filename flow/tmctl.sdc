@@ -1,8 +1,9 @@
-# tmctl at the tester's clock
+# tmctl timing constraints
 current_design tmctl
 
-# tester clock, 0.5 MHz; every register is on the falling edge
-set clk_period 2000
+# 10 MHz, the stage's own clock and the fastest that the controller sees (the tester runs it at 0.5 MHz or less);
+# every register is on the falling edge
+set clk_period 100
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # 5 % on-chip variation, early and late, on cells and nets
@@ -17,13 +18,13 @@ set_load 0.05 [all_outputs]
 
 # tm and rst_n have no phase to clk: tm enters a two-flop synchroniser and rst_n only clears
 # the reset synchroniser, so no clock relation or hold (removal) check applies. The bound keeps
-# each pin's path to its first flop within 10 ns (0.5 % of the period).
+# each pin's path to its first flop within 10 ns (a tenth of the period).
 set async_inputs [get_ports {tm rst_n}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# outputs launch on the falling edge and are read at the end of p2, just before clk rises
-# (the tester's strobe, and clkgen's tsel latch): 100 ns before that edge is theirs
-set_output_delay -max 100 -clock clk [all_outputs]
+# outputs launch on the falling edge, which starts p2, and must settle within the first 10 ns of the 50 ns p2,
+# well ahead of the clock generator's tsel latch and the tester's strobe at its end
+set_output_delay -max [expr {$clk_period / 2 - 10}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

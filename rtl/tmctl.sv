@@ -79,16 +79,19 @@ module tmctl #(
     end
 
   // outputs, one flop each, so that they change together on the falling edge
+  // aten_b has its own flop: an inverter after aten's would let the gate's two halves switch apart.
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      tsel  <= 1'b0;
-      hold  <= 1'b0;
-      aten  <= 1'b0;
-      tstep <= 2'd0;
+      tsel   <= 1'b0;
+      hold   <= 1'b0;
+      aten   <= 1'b0;
+      aten_b <= 1'b1;
+      tstep  <= 2'd0;
     end else begin
-      tsel  <= (step_next != NORMAL);
-      hold  <= (step_next == RESET_HOLD);
-      aten  <= (step_next == RESET_HOLD) || (step_next == LEVEL_A) || (step_next == LEVEL_B);
+      tsel   <= (step_next != NORMAL);
+      hold   <= (step_next == RESET_HOLD);
+      aten   <= (step_next == RESET_HOLD) || (step_next == LEVEL_A) || (step_next == LEVEL_B);
+      aten_b <= !((step_next == RESET_HOLD) || (step_next == LEVEL_A) || (step_next == LEVEL_B));
       case (step_next)
         RESET_HOLD: tstep <= 2'd1;
         LEVEL_A:    tstep <= 2'd2;
@@ -96,7 +99,5 @@ module tmctl #(
         default:    tstep <= 2'd0;
       endcase
     end
-
-  assign aten_b = ~aten;
 
 endmodule

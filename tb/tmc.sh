@@ -2,8 +2,8 @@
 # tmc: the controller's self-checking bench (Verilator) and reset test (Icarus)
 #
 # Run from the project's root. Objects and logs go to $SIGNOFF_DIR, or to build/tmc outside signoff.
-# Prints "failures = N" and "unknown_outputs = N", each failed check above them, and exits non-zero when a tool
-# fails or a figure is missing.
+# Prints "failures = N", "unknown_outputs = N" and "unregistered_outputs = N", each failed check above them, and
+# exits non-zero when a tool fails or a figure is missing.
 
 set -u
 dir=${SIGNOFF_DIR:-build/tmc}
@@ -66,6 +66,30 @@ if iverilog -g2012 -Wall -Wno-timescale -o "$dir/tmctl_reset_tb.vvp" tb/tmctl_re
 else
   cat "$dir/iverilog.log"
   echo "tmc: iverilog failed or warned" >&2
+  status=1
+fi
+
+# every output from a flop, on the synthesised netlist: zero-delay simulation cannot tell a decoded output apart
+if yosys -q -l "$dir/yosys.log" -p "read_slang rtl/tmctl.sv; synth -top tmctl -flatten; write_json $dir/tmctl_synth.json" \
+     >/dev/null 2>&1; then
+  if python3 tools/flop_outputs.py "$dir/tmctl_synth.json" --top tmctl >"$dir/flop_outputs.log" 2>&1; then
+    grep '^UNREGISTERED ' "$dir/flop_outputs.log"
+    registered=$(figure unregistered_outputs "$dir/flop_outputs.log")
+    if [ -n "$registered" ]; then
+      echo "$registered"
+    else
+      cat "$dir/flop_outputs.log"
+      echo "tmc: the registered-output check printed no figure" >&2
+      status=1
+    fi
+  else
+    cat "$dir/flop_outputs.log"
+    echo "tmc: the registered-output check failed" >&2
+    status=1
+  fi
+else
+  tail -20 "$dir/yosys.log"
+  echo "tmc: yosys failed" >&2
   status=1
 fi
 

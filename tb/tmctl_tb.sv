@@ -9,6 +9,7 @@
 
 module tmctl_tb;
 
+  // the datasheet's count of clocks in reset-hold and level A; the controller runs at its own default
   localparam int  STEP_CLOCKS = 4;
   localparam real TCLK = 2000.0;        // 0.5 MHz tester clock, ns
   localparam real VCM = 0.9;
@@ -31,7 +32,7 @@ module tmctl_tb;
   real        vin = VIN, vcm = VCM, atest_in = VCM;
   real        out, atest_out;
 
-  tmctl #(.STEP_CLOCKS(STEP_CLOCKS)) dut (
+  tmctl dut (
     .clk(clk), .rst_n(rst_n), .tm(tm),
     .tsel(tsel), .hold(hold), .aten(aten), .aten_b(aten_b), .tstep(tstep)
   );

@@ -27,6 +27,21 @@ class Ramp(unittest.TestCase):
             self.assertAlmostEqual(inl, 2 / 3 * 20e-6, delta=0.2e-6)
             self.assertIn(round(where, 3), (0.75, 1.05))
 
+    def test_worst_point_in_both_orders(self):
+        # two bumps of 50 and 30 uV on a straight line: the larger is picked wherever it stands
+        vin = np.linspace(0.75, 1.05, records.COUNT)
+        low, high = 1000, 3000
+        for big, small in ((low, high), (high, low)):
+            out = 0.9 + 2.0 * (vin - 0.9)
+            out[big] += 50e-6
+            out[small] += 30e-6
+            with tempfile.TemporaryDirectory() as folder:
+                gain, inl, where = records.ramp_figures(self.write(folder, vin, out))
+            print(f"  bump of 50 uV at {vin[big]:.4f} V: inl {inl * 1e6:.3f} uV at {where:.4f} V")
+            self.assertAlmostEqual(where, vin[big], delta=1e-9)
+            self.assertAlmostEqual(inl, 50e-6, delta=0.1e-6)
+            self.assertAlmostEqual(gain, 2.0, delta=1e-6)
+
     def test_garbled_fails(self):
         vin = np.linspace(0.75, 1.05, records.COUNT)
         with tempfile.TemporaryDirectory() as folder:

@@ -133,5 +133,21 @@ class BadInputs(unittest.TestCase):
     def test_wrong_cycles(self):
         self.refused(CASES / "cycles_32_of_64.txt", "not a coherent record", cycles=32)
 
+    def test_cycles_not_prime_to_count(self):
+        # 30 of 64 passes the range check but shares a factor of 2 with the count
+        code, figures, message = run("sfdr", tones(64, [(30, 0.15, 0.3)]), cycles=30)
+        print(f"  30 of 64: {message.strip()}")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("not a coherent record", message)
+
+    def test_carrier_read_at_another_bin(self):
+        # a 31-cycle record read as 29 cycles has its carrier in a spur's place
+        code, figures, message = run("sfdr", tones(64, [(31, 0.15, 0.3), (29, 1e-5, 0.1)]), cycles=29)
+        print(f"  31 read as 29: {message.strip()}")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("no carrier at bin 29", message)
+
 if __name__ == "__main__":
     unittest.main()
