@@ -1,15 +1,8 @@
 * clk: non-overlap and advance of the phases in the whole stage
-.include ../design/inslew.spice
+.include stage.inc
 
-* supply, references and bias
-vsup vdd 0 {vdd}
-vvss vss 0 0
-vcm_src vcm_s 0 0.9
-rcm vcm_s vcm 50
 vin_src vin_s 0 0.9
 rin vin_s vin 50
-ibias vdd ibias 19u
-rbias vdd ibias 10meg
 
 * clock starts in its p1 half, so the operating point is a settled p1 with x tied to out
 vclk clk_s 0 pulse({vdd} 0 100n 1n 1n 49n 100n)
@@ -22,15 +15,6 @@ rhold hold_s hold 50
 * tsel: rise and fall in a p1 half and in a p2 half
 vtsel tsel_s 0 pwl(0 0 870n 0 871n {vdd} 1020n {vdd} 1021n 0 1120n 0 1121n {vdd} 1170n {vdd} 1171n 0)
 rtsel tsel_s tsel 50
-
-* test output idle
-vaten aten 0 0
-vatenb aten_b 0 {vdd}
-vatin atest_in 0 0.9
-cpin atest_out 0 50p
-
-xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * power-up with the bias absent, then the bias returns in a p1 half
 vsup_p vdd_p 0 pwl(0 0 200n {vdd})

@@ -1,12 +1,5 @@
 * hold: a 20 us hold with tsel low, then the first sample after its release
-.include ../design/inslew.spice
-
-vsup vdd 0 {vdd}
-vvss vss 0 0
-vcm_src vcm_s 0 0.9
-rcm vcm_s vcm 50
-ibias vdd ibias 19u
-rbias vdd ibias 10meg
+.include stage.inc
 
 * clock starts high, so the operating point is a settled p1
 vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
@@ -21,13 +14,6 @@ vin_src vin_s 0 1.05
 rin vin_s vin 50
 
 vtsel tsel 0 0
-vaten aten 0 0
-vatenb aten_b 0 {vdd}
-vatin atest_in 0 0
-cpin atest_out 0 50p
-
-xdut vin vcm ibias clk hold tsel aten aten_b atest_in atest_out out vdd vss inslew
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .save v(out) v(xdut.xnet.xboot.g) v(vin)
 * steps bounded at 10 ns: against 1 ns the first sample after the hold moved by 9 uV (10 mV the limit) and the droop
