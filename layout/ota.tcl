@@ -1,7 +1,10 @@
 # ota: folded-cascode OTA layout
-# Units um, origin lower left. Left, bottom up: NMOS mirror and cascodes, PMOS cascodes and M11;
-# right: tail, input pair in its p+ ring; across the top: the PMOS sources.
+# Units um, origin lower left. Left, bottom up: NMOS cascodes and mirror, PMOS cascodes, M11 beside them;
+# right: M12 and the tail, input pair in its p+ ring; across the top: the PMOS sources.
 # Wiring: m1 on the strips and gate bars, m2 buses along each row, m3 risers between rows.
+# Matching: every array ends in a dummy gate on its own diffusion at the array pitch, and its two diffusion
+# ends go one to each device, so that the fingers of the two devices see the same lengths of diffusion.
+# A dummy on a rail has all terminals there; one on a signal net has its gate and outer strip on the rail.
 
 drc off
 
@@ -49,8 +52,12 @@ proc unit {name model w l side} {
     sky130::${model}_draw $p
     popstack
     # the generator centres the finger with its contact, not the diffusion
-    set s [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
+    set pmos [string match *pfet* $model]
+    set s [expr {$pmos ? 0.18 : 0.155}]
     set ::shift($name) [expr {$side eq "t" ? $s : -$s}]
+    # geometry for the dummies: half width, strip pitch, gate contact half width and outer edge
+    set ::geo($name) [list [expr {$w/2.0}] [expr {$l + 0.29}] [expr {$l/2.0 - 0.02}] \
+        [expr {$pmos ? 0.495 : 0.45}] $side]
 }
 
 # finger with its diffusion centred at x y
@@ -94,11 +101,49 @@ proc riser {x y1 y2} {
     rect m3 [expr {$x-0.3}] [expr {$y1-0.1}] [expr {$x+0.3}] [expr {$y2+0.5}]
 }
 
-# end dummy, all terminals on the rail through one m1 block
-proc dummy {name x y l y1 y2} {
+# end dummy at the array pitch, sharing the strip on its inner side (the outer strip is on side l or r).
+# On a rail: m1 over both strips and on to the gate contact. On a signal net: gate and outer strip on m1 out
+# to the rail at rail_y, so that the net sees only the shared strip and one gate overlap.
+proc dummy {name x y outer {rail_y ""}} {
     put $name $x $y
-    set h [expr {$l/2.0 + 0.26}]
-    rect m1 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+    lassign $::geo($name) hw pitch cw ce side
+    set h [expr {$pitch/2.0 + 0.115}]
+    set s [expr {$side eq "t" ? 1 : -1}]
+    # contact row, and the edge of the diffusion on that side
+    set e [expr {$y + $s*$hw}]
+    set c1 [expr {$e + $s*($ce - 0.29)}]
+    set c2 [expr {$e + $s*$ce}]
+    set xo [expr {$outer eq "l" ? $x - $h : $x + $h}]
+    set xi [expr {$outer eq "l" ? $x + $cw : $x - $cw}]
+    if {$rail_y eq ""} {
+        rect m1 [expr {$x-$h}] [expr {$y-$hw}] [expr {$x+$h}] [expr {$y+$hw}]
+        rect m1 [expr {min($xo,$xi)}] [expr {min($e,$c2)}] [expr {max($xo,$xi)}] [expr {max($e,$c2)}]
+    } else {
+        set xs [expr {$outer eq "l" ? $xo + 0.23 : $xo - 0.23}]
+        set e0 [expr {$e - $s*0.3}]
+        rect m1 [expr {min($xo,$xs)}] [expr {min($e0,$c2)}] [expr {max($xo,$xs)}] [expr {max($e0,$c2)}]
+        rect m1 [expr {min($xo,$xi)}] [expr {min($c1,$c2)}] [expr {max($xo,$xi)}] [expr {max($c1,$c2)}]
+        rect m1 [expr {$x-$cw}] [expr {min($c1,$rail_y)}] [expr {$x+$cw}] [expr {max($c2,$rail_y)}]
+    }
+}
+
+# group on its own diffusion: dummy, fingers, dummy
+proc group {cells x0 y pitch pattern {dcell ""} {rail_y ""}} {
+    set d [expr {$dcell eq "" ? [dict get $cells [string index $pattern 0]] : $dcell}]
+    dummy $d $x0 $y l $rail_y
+    run $cells [expr {$x0 + $pitch}] $y $pitch $pattern
+    set d [expr {$dcell eq "" ? [dict get $cells [string index $pattern end]] : $dcell}]
+    dummy $d [expr {$x0 + $pitch*([string length $pattern] + 1)}] $y r $rail_y
+}
+
+# gate bar over the contact row, side t or b of a diffusion of half width hw
+proc bar {x1 x2 y hw side pmos} {
+    set a [expr {$pmos ? 0.205 : 0.16}]
+    if {$side eq "t"} {
+        rect m1 $x1 [expr {$y+$hw+$a}] $x2 [expr {$y+$hw+$a+0.29}]
+    } else {
+        rect m1 $x1 [expr {$y-$hw-$a-0.29}] $x2 [expr {$y-$hw-$a}]
+    }
 }
 
 # device fingers
@@ -107,6 +152,8 @@ unit ota_n2  sky130_fd_pr__nfet_01v8_lvt 10  0.5 b
 unit ota_n0  sky130_fd_pr__nfet_01v8     7   1   t
 unit ota_n12 sky130_fd_pr__nfet_01v8     4   1   t
 unit ota_n7  sky130_fd_pr__nfet_01v8     8   0.5 t
+unit ota_n7b sky130_fd_pr__nfet_01v8     8   0.5 b
+unit ota_n12b sky130_fd_pr__nfet_01v8    4   1   b
 unit ota_p3  sky130_fd_pr__pfet_01v8     15  1   b
 unit ota_p5  sky130_fd_pr__pfet_01v8     15  0.5 t
 unit ota_p11 sky130_fd_pr__pfet_01v8     19  1   t
@@ -120,139 +167,151 @@ set insts {}
 # ---- rails and wells
 # vdd: n-taps above and below the sources, under the cascodes and M11, joined on the left edge
 rect nwell 0 27.2 56.6 45.0
-rect nwell 0 10.0 22.6 27.2
-rect nwell 19.3 7.0 22.6 10.0
+rect nwell 0 10.0 29.0 27.2
+rect nwell 22.2 7.0 29.0 10.0
 tap n 0.3 56.3 44.285
 rect m1 0.1 44.1 56.5 44.8
 # LU.3: no p-diffusion 15 um from an n-tap, and the source fingers are 15 um
 tap n 0.3 56.3 27.6
-tap n 0.3 18.9 10.535
-rect m1 18.9 10.42 19.7 10.65
+tap n 0.3 22.3 10.535
+rect m1 22.1 7.285 22.7 10.65
 rect m1 0.1 10.3 0.5 44.8
 # vss: p-taps along the bottom
 tap p 0.3 56.3 0.285
 rect m1 0 0 56.6 0.6
 
-# ---- M3/M4 sources, pfet 15/1, 20 fingers each, one diffusion
-# drain strips alternate f2 f1 ... f2: fingers B AA BB ... AA B, symmetric about strip 20
+# ---- M3/M4 sources, pfet 15/1, 20 fingers each, one diffusion, vdd strips at both ends
+# drain pairs A B A B A B B A B B A A B A A B A B A B (A = M3 on f1): each finger mirrors one of
+# the other device about the centre, so both get one diffusion end and equal centroids
 set y1 36.2
 set f1a 29.4
 set f2a 31.1
-run {A ota_p3} 3.36 $y1 1.29 [string repeat A 40]
+set src [string map {A AA B BB} ABABABBABBAABAABABAB]
+run {A ota_p3 B ota_p3} 3.36 $y1 1.29 $src
 set nets {}
 for {set j 0} {$j <= 40} {incr j} {
-    lappend nets [expr {$j % 2 ? "vdd" : ($j % 4 ? "f1" : "f2")}]
+    if {$j % 2} {
+        lappend nets [expr {[string index $src [expr {$j-1}]] eq "A" ? "f1" : "f2"}]
+    } else {
+        lappend nets vdd
+    }
 }
 strips 2.715 1.29 $nets [dict create f1 $f1a f2 $f2a] [dict create vdd {43.7 44.1}]
 bus 2.4 54.6 $f1a
 bus 2.4 54.6 $f2a
 # gate bar pb
-rect m1 2.88 28.205 54.15 28.495
-dummy ota_p3 1.5 $y1 1 27.5 44.1
-dummy ota_p3 55.53 $y1 1 27.5 44.1
+bar 2.88 54.15 $y1 7.5 b 1
+dummy ota_p3 2.07 $y1 l
+dummy ota_p3 54.96 $y1 r
 
-# ---- M5/M6 cascodes, pfet 15/0.5, groups A2 B4 A4 B4 A2, symmetric about x = 9.925
-# M5 and M6 share no source or drain net, so each group has its own diffusion
+# ---- M5/M6 cascodes, pfet 15/0.5, groups A4 B4 B4 A4, each on its own diffusion between dummies
+# M5 and M6 share no source or drain net; equal groups give every finger the same diffusion
 set y2 18.8
 set f1b 25.3
 set f2b 23.9
 set d1b 13.3
 set outb 12.2
 set cb [dict create f1 $f1b f2 $f2b d1 $d1b out $outb]
-set x 2.465
-foreach {n nets} {2 {f1 d1 f1} 4 {f2 out f2 out f2} 4 {f1 d1 f1 d1 f1} 4 {f2 out f2 out f2} 2 {f1 d1 f1}} {
-    run {A ota_p5} [expr {$x + 0.395}] $y2 0.79 [string repeat A $n]
-    strips $x 0.79 $nets $cb {}
-    set x [expr {$x + 0.79*$n + 0.57}]
+set x 1.0
+foreach nets {{f1 d1 f1 d1 f1} {f2 out f2 out f2} {f2 out f2 out f2} {f1 d1 f1 d1 f1}} {
+    group {A ota_p5} [expr {$x + 0.395}] $y2 0.79 AAAA ota_p5 27.6
+    strips [expr {$x + 0.79}] 0.79 $nets $cb {}
+    # group gate bar, up to the vbcp line
+    bar [expr {$x + 0.955}] [expr {$x + 3.785}] $y2 7.5 t 1
+    via1 [expr {$x + 2.37}] 26.65
+    set x [expr {$x + 5.31}]
 }
-bus 2.2 17.7 $f1b
-bus 4.3 15.5 $f2b
-bus 3.0 16.9 $d1b
-bus 0 14.7 $outb
-# gate bar vbcp, out to the left edge on m2
-rect m1 2.63 26.505 17.22 26.795
-via1 2.9 26.65
-rect m2 0 26.4 3.06 26.9
-dummy ota_p5 1.5 $y2 0.5 10.6 26.795
-dummy ota_p5 18.35 $y2 0.5 10.6 26.795
+bus 1.5 21.2 $f1b
+bus 6.8 15.9 $f2b
+bus 2.2 20.4 $d1b
+bus 0 15.1 $outb
+# vbcp out to the left edge on m2
+rect m2 0 26.4 19.5 26.9
 # f1 and f2 up to the sources
-riser 9.925 $f1b $f1a
-riser 5.4 $f2b $f2a
-riser 14.45 $f2b $f2a
+riser 11.3 $f1b $f1a
+riser 8.0 $f2b $f2a
+riser 14.6 $f2b $f2a
 
-# ---- M11 pb diode, pfet 19/1 x 2: strips vdd pb vdd, own n-tap below
+# ---- M11 pb diode, pfet 19/1 x 2 between dummies: strips vdd pb vdd, own n-tap below
 # 19 um fingers as drawn: at 4 x 9.5 um the model gives the OTA 3 % less current
-run {A ota_p11} 20.245 17.3 1.29 AA
-strips 19.6 1.29 {vdd pb vdd} {} [dict create vdd {7.4 7.8}]
-tap n 19.7 22.08 7.4
-rect m1 19.485 7.285 22.295 7.515
-# gate to drain, up to the gate bar of M3/M4 and east to M12, on m2
-rect m1 19.765 27.005 22.415 27.295
-via1 20.89 20.4
-via1 20.89 27.15
-via1 20.89 28.35
-rect m2 20.75 20.1 21.03 28.5
+group {A ota_p11} 23.665 17.3 1.29 AA
+strips 24.31 1.29 {vdd pb vdd} {} [dict create vdd {7.4 7.8}]
+tap n 22.6 28.5 7.4
+bar 24.475 26.725 17.3 9.5 t 1
+# gate to drain, up to the gate bar of M3/M4, and to M12 on m2
+via1 25.6 20.4
+via1 25.6 27.15
+via1 25.6 28.35
+rect m2 25.46 20.1 25.74 28.5
 
-# ---- M7/M8 cascodes, nfet 8/0.5, groups A1 B2 A1, symmetric about x = 4.615
+# ---- M7/M8 cascodes, nfet 8/0.5, groups A1 B1 B1 A1, each finger on its own diffusion between dummies
 set y3 5.0
 set d1c 8.0
 set outc 6.9
 set n1c 3.5
 set n2c 2.4
 set nb [dict create d1 $d1c out $outc n1 $n1c n2 $n2c]
-run {A ota_n7} 2.86 $y3 0.79 A
-strips 2.465 0.79 {n1 d1} $nb {}
-run {A ota_n7} 4.22 $y3 0.79 AA
-strips 3.825 0.79 {n2 out n2} $nb {}
-run {A ota_n7} 6.37 $y3 0.79 A
-strips 5.975 0.79 {d1 n1} $nb {}
-dummy ota_n7 1.5 $y3 0.5 0.6 9.39
-dummy ota_n7 7.73 $y3 0.5 0.6 9.39
-# gate bar vbcn, out to the left edge on m2
-rect m1 2.63 9.16 6.6 9.45
-via1 2.9 9.305
-rect m2 0 9.05 3.06 9.55
+set x 1.0
+foreach nets {{n1 d1} {n2 out} {out n2} {d1 n1}} {
+    group {A ota_n7} [expr {$x + 0.395}] $y3 0.79 A ota_n7b 0.3
+    strips [expr {$x + 0.79}] 0.79 $nets $nb {}
+    via1 [expr {$x + 1.185}] 9.305
+    set x [expr {$x + 2.94}]
+}
+# gate contacts vbcn on an m2 line out to the left edge
+rect m2 0 9.05 11.3 9.55
 
-# ---- M9/M10 mirror, nfet 8/0.5, one diffusion: strips n1 vss n2 vss n1
-run {A ota_n7} 10.66 $y3 0.79 AAAA
-strips 10.265 0.79 {n1 vss n2 vss n1} $nb [dict create vss {0.6 1.0}]
-dummy ota_n7 9.3 $y3 0.5 0.6 9.39
-dummy ota_n7 14.39 $y3 0.5 0.6 9.39
-# gate bar d1, down to the d1 bus
-rect m1 10.43 9.16 13.26 9.45
-via1 11.845 9.305
-rect m2 11.65 8.0 12.05 9.5
-bus 3.0 12.1 $d1c
-bus 4.2 5.0 $outc
-bus 2.2 13.7 $n1c
-bus 3.5 12.1 $n2c
+# ---- M9/M10 mirror, nfet 8/0.5, groups AB BA: strips n1 vss n2 and n2 vss n1, dummies on n1 and n2
+set x 12.76
+foreach {pat nets} {AB {n1 vss n2} BA {n2 vss n1}} {
+    group {A ota_n7 B ota_n7} [expr {$x + 0.395}] $y3 0.79 $pat ota_n7b 0.3
+    strips [expr {$x + 0.79}] 0.79 $nets $nb [dict create vss {0.6 1.0}]
+    # gate bar d1, down to the d1 bus
+    bar [expr {$x + 0.955}] [expr {$x + 2.205}] $y3 4 t 0
+    via1 [expr {$x + 1.58}] 9.305
+    rect m2 [expr {$x + 1.38}] 7.6 [expr {$x + 1.78}] 9.5
+    set x [expr {$x + 3.73}]
+}
+bus 2.2 19.2 $d1c
+bus 5.2 8.0 $outc
+bus 1.5 19.2 $n1c
+bus 4.4 17.6 $n2c
 # d1 and out up to the cascodes
-riser 3.255 $d1c $d1b
-riser 4.615 $outc $outb
+riser 3.3 $d1c $d1b
+riser 6.6 $outc $outb
 
-# ---- M1/M2 input pair, nfet lvt 10/0.5, 6 fingers each, one diffusion, symmetric about x = 49
-# drain strips alternate f2 f1 ... f2: fingers B AA BB AA BB AA B; M1 (inp) gates on top, M2 (inn) below
+# ---- M1/M2 input pair, nfet lvt 10/0.5, 6 fingers each, one diffusion, tail strips at both ends
+# drain pairs A B B A A B (A = M1 on f1): fingers AA BB BB AA AA BB, each mirroring one of the other
+# device, so each device has one diffusion end (six drain pairs leave the centroids 0.53 um apart);
+# M1 (inp) gates on top, M2 (inn) below
 set yp 19.0
 set f1p 22.0
 set f2p 20.4
 set tlp 16.0
-run {A ota_n1 B ota_n2} 44.655 $yp 0.79 BAABBAABBAAB
+set pair AABBBBAAAABB
+run {A ota_n1 B ota_n2} 44.655 $yp 0.79 $pair
 set nets {}
 for {set j 0} {$j <= 12} {incr j} {
-    lappend nets [expr {$j % 2 ? "tail" : ($j % 4 ? "f1" : "f2")}]
+    if {$j % 2} {
+        lappend nets [expr {[string index $pair [expr {$j-1}]] eq "A" ? "f1" : "f2"}]
+    } else {
+        lappend nets tail
+    }
 }
 strips 44.26 0.79 $nets [dict create f1 $f1p f2 $f2p tail $tlp] {}
-bus 45.6 52.4 $f1p
-bus 44.0 54.0 $f2p
-bus 44.8 53.2 $tlp
+dummy ota_n1 43.865 $yp l 25.3
+dummy ota_n2 54.135 $yp r 12.7
+bus 44.8 51.7 $f1p
+bus 46.3 53.3 $f2p
+bus 43.9 54.1 $tlp
 # gate bars, out to the right edge on m2
-rect m1 45.215 24.16 52.785 24.45
+bar 44.425 52.785 $yp 5 t 0
 via1 52.5 24.305
 rect m2 52.3 24.05 56.6 24.55
-rect m1 44.425 13.55 53.575 13.84
+bar 46.005 53.575 $yp 5 b 0
 via1 53.3 13.695
 rect m2 53.1 13.45 56.6 13.95
-# p+ ring on vss, dummies on its sides
+# p+ ring on vss
 tap p 41.915 56.085 12.7
 tap p 41.915 56.085 25.3
 box values 41.915um 12.7um 42.085um 25.3um
@@ -261,39 +320,38 @@ sky130::mcon_draw vert
 box values 55.915um 12.7um 56.085um 25.3um
 sky130::subconn_draw
 sky130::mcon_draw vert
-dummy ota_n1 43.295 $yp 0.5 14.0 24.39
-dummy ota_n1 54.705 $yp 0.5 14.0 24.39
-rect m1 41.9 14.0 43.3 24.39
-rect m1 54.7 14.0 56.1 24.39
 rect m1 55.885 0.6 56.115 12.7
 # f1 and f2 up to the sources
 riser 49 $f1p $f1a
 riser 47.42 $f2p $f2a
 riser 50.58 $f2p $f2a
 
-# ---- M0 tail, nfet 7/1 x 6: strips vss tail vss tail vss tail vss
-run {A ota_n0} 45.775 4.5 1.29 AAAAAA
+# ---- M0 tail, nfet 7/1 x 6 between dummies: strips vss tail vss tail vss tail vss
+group {A ota_n0} 44.485 4.5 1.29 AAAAAA
 strips 45.13 1.29 {vss tail vss tail vss tail vss} [dict create tail 6.0] [dict create vss {0.6 1.0}]
 bus 46.1 51.9 6.0
-rect m1 45.295 8.16 52.705 8.45
+bar 45.295 52.705 4.5 3.5 t 0
 riser 49 6.0 $tlp
 
-# ---- M12 pb pull-down, nfet 4/1: strips pb vss, gate on the vbn bar of M0
-run {A ota_n12} 42.5 3.0 1.29 A
-strips 43.145 1.29 {vss} {} [dict create vss {0.6 1.0}]
-via1 41.855 3.0
-rect m2 41.7 2.8 42.0 3.9
-rect m1 42.3 5.16 42.7 8.45
-rect m1 42.3 8.16 45.3 8.45
+# ---- M12 pb pull-down, nfet 4/1 between dummies: strips pb vss, gate on m2 to the vbn bar of M0
+dummy ota_n12b 39.645 3.0 l 0.3
+run {A ota_n12} 40.935 3.0 1.29 A
+dummy ota_n12 42.225 3.0 r
+strips 41.58 1.29 {vss} {} [dict create vss {0.6 1.0}]
+via1 40.935 5.305
+rect m2 40.8 5.1 41.07 8.55
+rect m2 40.8 8.05 46.2 8.55
+via1 46.0 8.305
 # pb up to M11 on m3, then west on m2
-via2 41.855 3.6
-rect m3 41.555 3.3 42.155 20.7
-via2 41.855 20.4
-rect m2 20.75 20.1 42.2 20.7
+via1 40.29 3.0
+rect m2 40.14 2.8 40.44 3.9
+via2 40.29 3.6
+rect m3 39.99 3.3 40.59 20.7
+via2 40.29 20.4
+rect m2 25.46 20.1 40.6 20.7
 
 # vbn to the bottom edge
-via1 44.0 8.305
-rect m2 43.8 0 44.2 8.45
+rect m2 43.8 0 44.2 8.55
 
 # flatten the fingers
 foreach i $insts {
@@ -327,9 +385,9 @@ net f1   metal2 2.6 $f1a
 net f2   metal2 2.6 $f2a
 net d1   metal2 3.2 $d1b
 net n1   metal2 2.4 $n1c
-net n2   metal2 3.7 $n2c
+net n2   metal2 4.6 $n2c
 net tail metal2 45.0 $tlp
-net pb   metal2 20.89 24.0
+net pb   metal2 25.6 24.0
 
 select top cell
 save ota

@@ -21,6 +21,8 @@ T {as M7} 840 -560 0 0 0.2 0.2 {}
 T {16/0.5 mirror, gates on d1 (wide swing); small gate area keeps the mirror pole near 700 MHz} 540 -290 0 0 0.2 0.2 {}
 T {60/0.5 lvt near weak inversion: gm 1.66 mS at 102 uA, ss_hot; 0.13 pF of gate on x} 1240 -730 0 0 0.2 0.2 {}
 T {as M1} 1540 -700 0 0 0.2 0.2 {}
+T {Dummies: the layout's end dummies that share a strip with a signal net, gate and outer strip on the rail (off);
+with them every matched array's diffusion ends are equal} 1840 -1000 0 0 0.2 0.2 {}
 T {42/1 at vbn: 10.5 x 19 uA = 200 uA; Vds 0.24 V at ss_cold} 1390 -380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 60 -820 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 60 -790 0 0 {name=p2 lab=inn}
@@ -96,3 +98,51 @@ C {devices/lab_pin.sym} 1430 -450 0 0 {name=l49 lab=vbn}
 C {devices/lab_pin.sym} 1470 -480 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 1470 -420 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1470 -450 0 1 {name=l52 lab=vss}
+T {end dummies of the pair on tail, 2 x 10/0.5, gate and outer strip at vss} 1840 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -650 0 0 {name=MD1 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -650 0 0 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 1920 -680 0 1 {name=l101 lab=tail}
+C {devices/lab_pin.sym} 1920 -620 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1920 -650 0 1 {name=l103 lab=vss}
+T {end dummies of the M5 groups on f1, 4 x 15/0.5, gate and outer strip at vdd} 1840 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MD2 L=0.5 W=60 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -900 0 0 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 1920 -930 0 1 {name=l105 lab=f1}
+C {devices/lab_pin.sym} 1920 -870 0 1 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1920 -900 0 1 {name=l107 lab=vdd}
+T {as MD2, M6 groups on f2} 2140 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -900 0 0 {name=MD3 L=0.5 W=60 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -900 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 2220 -930 0 1 {name=l109 lab=f2}
+C {devices/lab_pin.sym} 2220 -870 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 2220 -900 0 1 {name=l111 lab=vdd}
+T {end dummies of M7 and M9 on n1, 4 x 8/0.5, gate and outer strip at vss} 1840 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -450 0 0 {name=MD4 L=0.5 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -450 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1920 -480 0 1 {name=l113 lab=n1}
+C {devices/lab_pin.sym} 1920 -420 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1920 -450 0 1 {name=l115 lab=vss}
+T {as MD4, M8 and M10 on n2} 2140 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -450 0 0 {name=MD5 L=0.5 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -450 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 2220 -480 0 1 {name=l117 lab=n2}
+C {devices/lab_pin.sym} 2220 -420 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 2220 -450 0 1 {name=l119 lab=vss}
+T {end dummies of M7 on d1, 2 x 8/0.5, gate and outer strip at vss} 1840 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MD6 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 1920 -280 0 1 {name=l121 lab=d1}
+C {devices/lab_pin.sym} 1920 -220 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1920 -250 0 1 {name=l123 lab=vss}
+T {as MD6, M8 on out} 2140 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MD7 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -250 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 2220 -280 0 1 {name=l125 lab=out}
+C {devices/lab_pin.sym} 2220 -220 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 2220 -250 0 1 {name=l127 lab=vss}
+T {end dummy of M12 on pb, 4/1, gate and outer strip at vss} 2140 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -650 0 0 {name=MD8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -650 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 2220 -680 0 1 {name=l129 lab=pb}
+C {devices/lab_pin.sym} 2220 -620 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 2220 -650 0 1 {name=l131 lab=vss}
