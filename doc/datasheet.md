@@ -229,14 +229,50 @@ leaves reset at the second falling edge after rst_n rises.
 in a p1, select runs from the third falling edge, reset-hold 2 us later, level A 8 us after that and level B
 8 us after that. The tester reads 1 ns or more before each clk rise.
 
-**Untrimmed results.**
+**Test conditions.** Test at vdd = 1.80 V (within 1 %) and 25 to 30 C, with 19.0 uA (within 1 %) into ibias from a
+source of 10 Mohm or more, vcm at 0.900 V, and vin held at vcm (the stage does not sample it in test mode). Measure
+vcm and the two levels that you drive on atest_in with the same meter that reads atest_out, and use those measured
+values below. The controller's inputs (clk, rst_n, tm) are CMOS levels at vdd: low at most 0.2 vdd, high at least
+0.8 vdd, with edges of 10 ns or less. tstep[1:0] comes from the controller's flops (sky130_fd_sc_hd cells): read it
+as low under 0.2 vdd and high over 0.8 vdd. Its timing was closed with 0.05 pF on each output; a pad and a tester
+pin slow its edges, which the strobe, about 1 us after each falling edge, leaves ample time for.
 
-    gain   = (out_B - out_A) / 0.3 V
-    offset = (out_A + out_B) / 2 - vcm
+**Power-up and reset.** Ramp vdd, turn on ibias, start clk at 0.5 MHz with tm low, and hold rst_n low for at least
+two clock periods. Release rst_n in a p1 half (clk high); the controller leaves reset at the second falling edge
+after that, with tstep = 0. Raise tm one clock or more later.
 
-since the two levels lie 0.15 V either side of vcm. The limits are the specification's: gain 1.98 to 2.02 V/V, and
-the magnitude of the offset at most 10 mV (the `function` limit). The reset-hold reading is recorded, not judged:
-it is vcm plus the OTA's own offset, which the stage cancels in normal use.
+**Reading.** At 0.5 MHz every p2 lasts 1 us. Strobe tstep and atest_out in the last 100 ns of p2, at least 1 ns
+before clk rises; the 50 pF pin has settled by then at every corner (`tm` reads 1 ns before the rise). Expect
+tstep = 1 at the fourth falling edge after tm rises (the third brings select, with tstep = 0), tstep = 2 four clocks
+later and tstep = 3 four clocks after that. Take out_A at the end of the fourth p2 with tstep = 2 and out_B at the
+end of the fourth p2 with tstep = 3 (or later, while tm stays high). Drive atest_in to the level of the tstep you
+last read, changing it in p1 halves only.
+
+**The tester's pin.** atest_out reaches out through two transmission gates of about 1 kohm together. Keep the pin
+at 50 pF or less and its DC load at 0.1 uA or less (10 Mohm or more to any level from 0.6 to 1.2 V): 0.1 uA drops
+0.1 mV across the gates.
+
+**Untrimmed results.** With V_A and V_B the levels measured on atest_in, and vcm as measured:
+
+    gain   = (out_B - out_A) / (V_B - V_A)
+    offset = (out_A + out_B) / 2 - vcm - gain ((V_A + V_B) / 2 - vcm)
+
+With the nominal levels (0.75 and 1.05 V) these reduce to (out_B - out_A) / 0.3 V and (out_A + out_B) / 2 - vcm; use
+the measured values, since 1 mV of level error moves the gain by 0.33 %. The reset-hold reading is recorded, not
+judged: it is vcm plus the OTA's own offset, which the stage cancels in normal use.
+
+**Limits and guard bands.** The specification's limits are gain 1.98 to 2.02 V/V and an offset of at most 10 mV in
+magnitude (the `function` limit). Through the 50 pF pin the test-mode gain reads 0.07 to 0.16 % below the stage's
+own (every p1 pulls the pin back toward vcm; compare `tm_gain` with `gain` in the characteristics), so the test
+limits are tightened to 1.9786 to 2.0168 V/V before your meter's own uncertainty is taken off both ends. The offset
+needs no guard band for the pin, since the pin's pull acts alike on both levels; take the meter's uncertainty off
+10 mV. As a check on the path, out_A must read 0.600 V and out_B 1.200 V, each within 20 mV.
+
+**On a fail.** If a reading is outside its limit, reset (rst_n low for two clocks, tm low) and run the sequence once
+more; a second fail rejects the part. If tstep does not reach the next step within one clock of when it is due, or
+does not return to 0 within three falling edges after tm falls, stop: reset and retry once; a second time rejects
+the part as a controller or clock fail. A reading of atest_out stuck at vcm through every step means that aten is
+not on: reject as a test-path fail.
 
 The test mode through the transistors (`tm`, run O), each corner with the tester clock at 0.5 MHz, 50 pF on
 atest_out, the tester's levels through 50 ohm and the controller's logic acting in the run (d_cosim); every
