@@ -1,7 +1,7 @@
 # bootswitch: bootstrapped switch layout
 # Generator cells placed by their centres (um), wires painted in the top cell. Left to right: vdd n-well,
 # deep n-well with the p-wells on m, bm and cb, vdd n-well, n-well on ct; substrate NMOS, the vss rail and
-# the hold capacitors below, Cb above.
+# the hold capacitors below, CX and Cb above.
 
 set cells {}
 
@@ -50,15 +50,17 @@ load bootswitch
 
 # NMOS in isolated p-wells
 dev mgc sky130_fd_pr__nfet_01v8 2.25 4.5 {w 2 l 0.15 nf 1}
-dev mxd sky130_fd_pr__nfet_01v8 6.15 6.4 {w 0.42 l 0.15 nf 1}
+# MXD gated from below only, away from x; a one-sided cell centres 0.155 um below its channel
+dev mxd sky130_fd_pr__nfet_01v8 6.15 6.245 {w 0.84 l 0.15 nf 1 topc 0}
 dev min sky130_fd_pr__nfet_01v8_lvt 8.3 4.5 {w 4 l 0.15 nf 1}
 dev mbi sky130_fd_pr__nfet_01v8_lvt 12.2 4.5 {w 0.84 l 0.15 nf 1}
 dev msw sky130_fd_pr__nfet_01v8_lvt 15.1 4.5 {w 4 l 0.15 nf 4}
 
 # PMOS
 dev mgh sky130_fd_pr__pfet_01v8 -1.7 4.5 {w 1 l 0.15 nf 1}
-dev mdp sky130_fd_pr__pfet_01v8_lvt 19.7 4.0 {w 0.42 l 0.5 nf 1}
-dev mxu sky130_fd_pr__pfet_01v8_lvt 19.7 6.78 {w 0.42 l 0.35 nf 1}
+# no ck or g gate head between MDP and MXU
+dev mdp sky130_fd_pr__pfet_01v8_lvt 19.7 3.82 {w 0.42 l 0.5 nf 1 topc 0}
+dev mxu sky130_fd_pr__pfet_01v8_lvt 19.7 6.96 {w 0.42 l 0.35 nf 1 botc 0}
 dev mtg sky130_fd_pr__pfet_01v8 23.7 6.2 {w 1 l 0.15 nf 1}
 dev mch sky130_fd_pr__pfet_01v8 25.9 4.5 {w 4 l 0.35 nf 1}
 
@@ -73,6 +75,7 @@ dev cb sky130_fd_pr__cap_mim_m3_1 19.0 17.3 {w 13.4 l 13.4}
 dev cm sky130_fd_pr__cap_mim_m3_1 3.5 -8.8 {w 4 l 4}
 dev cbm sky130_fd_pr__cap_mim_m3_1 18.55 -8.8 {w 4 l 4}
 dev cd sky130_fd_pr__cap_mim_m3_1 26.55 -9.3 {w 5 l 5}
+dev cx sky130_fd_pr__cap_mim_m3_1 5.3 10.7 {w 2 l 2}
 
 # deep n-well, p-well partitions, n-wells
 box values [u 0] [u 0] [u 18.1] [u 9.0]
@@ -124,7 +127,7 @@ foreach x {1.05 20.25 27.5} {
 }
 
 # unused gate contacts, m1 area
-foreach {x y} {2.25 3.225 6.15 6.885 8.3 2.225 12.2 3.805 -1.7 5.32 19.7 6.25 23.7 5.38 25.9 2.18
+foreach {x y} {2.25 3.225 8.3 2.225 12.2 3.805 -1.7 5.32 23.7 5.38 25.9 2.18
                2.25 -4.025 16.5 -3.775} {
     r m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
 }
@@ -206,9 +209,10 @@ r m4 2.84 -7.4 3.24 -5.0
 
 # x, shielded from g
 # Beside g, the turn-off edge kicked x 0.46 V under cb.
-r m2 5.78 7.05 23.85 7.35
-v1 5.93 6.4
-r m2 5.78 6.22 6.08 7.35
+r m2 5.15 7.05 23.85 7.35
+# up from MXD's drain, away from ck
+r m1 5.815 6.19 6.045 7.2
+v1 5.93 7.2
 v1 19.38 6.78
 r m2 19.23 6.6 19.53 7.35
 v1 23.7 7.2
@@ -217,6 +221,15 @@ foreach x {5.0 21.6} {
     v1 $x 7.75
     r m1 [expr {$x - 0.15}] 7.62 [expr {$x + 0.15}] 9.0
 }
+
+# CX: top plate on x through a via stack, bottom plate down to the vdd rail
+v2 5.4 7.2
+v3 5.4 7.2
+r m3 5.2 6.875 5.6 7.525
+r m4 5.2 7.04 5.6 10.2
+r m3 6.6 8.85 7.0 9.6
+v2 6.8 9.0
+v1 6.8 9.0
 
 # ct
 v1 23.92 6.2
@@ -231,15 +244,20 @@ r m3 24.1 6.2 24.5 9.16
 v3 24.3 9.0
 r m4 24.1 9.0 24.5 11.0
 
-# ck
-r m1 6.0 5.17 6.3 6.03
+# ck on metal4, clear of x, g and ckd_b, into MXD from below
+r m1 6.0 5.17 6.3 5.7
 v1 6.15 5.3
-r m2 6.02 5.15 19.83 5.45
-r m1 19.55 4.415 19.85 5.43
-v1 19.7 5.3
+r m2 6.0 0.35 6.3 5.45
+v2 6.15 0.5
+v3 6.15 0.5
+r m3 5.95 0.175 6.35 0.825
+r m4 5.95 0.3 19.4 0.7
+v3 19.2 0.5
+v2 19.2 0.5
+r m3 19.0 0.175 19.4 0.825
 r m1 19.55 -2.38 19.85 3.585
 v1 19.7 0.5
-r m2 19.57 0.35 30.0 0.65
+r m2 19.0 0.35 30.0 0.65
 
 # ckd_b
 r m1 18.3 3.85 19.42 4.15

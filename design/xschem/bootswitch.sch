@@ -11,8 +11,9 @@ Every NMOS that meets g or ct sits in its own isolated p-well over deep n-well a
 MCL and MBO are driven by ckd_b, ck inverted and delayed inside the cell (MDP, MDN, CD): at turn-off g's pull-down
 acts first, then MCL pulls cb and MBO pulls the main switch's body to vss; at turn-on MCL holds cb at vss while ct shares
 its charge with g, so cb does not dip below vss, and MBO holds the body until g is up.
-Margin (stress within 2.05 V at 1.98 V): the edges' kicks are kept near the rails by slow, narrow drivers of x (MXD)
-and g (MTG) at turn-on, by hold capacitors on m and bm, and by a large CD on ckd_b. Forward bias within 0.3 V once the
+Margin (the switch alone within 2.02 V at 1.98 V, under the 2.05 V bar): the edges' kicks are kept near the rails by a slow driver
+of g (MTG) at turn-on, by hold capacitors on x, m and bm, by a large CD on ckd_b, and in the layout by no ck metal or
+ck gate contact beside x or g. Forward bias within 0.3 V once the
 supply is up: a strong MCH refills Cb while ckd_b rises slowly, and MDP, MGD, MXU are lvt so that ckd_b, g and x follow
 the supply ramp early. MCH itself is standard Vt, so during the ramp its source junction goes up to 0.72 V forward.
 No junction diodes are drawn in the schematic: the kit diode models (pw2dn, pd2nw) divide rs = 900e-12 by their area,
@@ -72,12 +73,12 @@ C {devices/lab_pin.sym} 1160 -230 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=l31 lab=x}
 C {devices/lab_pin.sym} 1160 -200 0 1 {name=l32 lab=vdd}
 T {holds x at vdd while off (ct = vdd then); from vdd, not ct, so x never carries the boost at turn-off; gate on g, so MTG stays on until g is down and ct follows g; lvt so that x follows the supply ramp; weak, MXD overcomes it} 1200 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MXD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MXD L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -200 0 0 {name=l33 lab=ck}
 C {devices/lab_pin.sym} 1580 -230 0 1 {name=l34 lab=x}
 C {devices/lab_pin.sym} 1580 -170 0 1 {name=l35 lab=cb}
 C {devices/lab_pin.sym} 1580 -200 0 1 {name=l36 lab=cb}
-T {pulls x to the bottom plate at turn-on; body on cb, in the well of MIN; minimum width: small gate kick on x and a slow x, so MTG opens gently} 1620 -225 0 0 0.2 0.2 {}
+T {pulls x to the bottom plate at turn-on; body on cb, in the well of MIN; 0.84 um against CX: x falls about as fast as it did with 0.42 um alone, so MTG still opens gently and k stays under 0.9 (a slower x lets MCH refill ct at turn-on and raises k), and x follows cb up within 0.22 V} 1620 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -450 0 0 {name=MGC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -450 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1160 -480 0 1 {name=l38 lab=g}
@@ -124,3 +125,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 300 0 0 {name=CBM model=cap_mim_m3_1 W=4 
 C {devices/lab_pin.sym} 2820 270 0 0 {name=l81 lab=bm}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l82 lab=vss}
 T {4 x 4 um, 35 fF: holds bm against bs's steps (test gate) and slows its fall to vss at turn-off, which kicks g below vss through MSW} 2880 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=CX model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l83 lab=x}
+C {devices/lab_pin.sym} 300 90 0 0 {name=l84 lab=vdd}
+T {2 x 2 um, the kit's smallest, 9.2 fF: holds x at vdd against ck's rise through MXD's own overlap (x 12 mV over vdd at ss, 1.98 V, -40 C; 26 mV without CX); top plate (c0) on x; a divider acts within the 100 ps edge at every corner, where a stronger MXU would fight MXD at turn-on and leak while on} 360 35 0 0 0.2 0.2 {}
