@@ -44,8 +44,8 @@ shorter and lvt); a fast fall of the main switch's body that coupled g 28 mV bel
 capacitance (a slower delayed ck_b, a smaller body pull-down and 35 fF on the body node); and a late bottom-plate
 clamp during the supply ramp that either let the bottom plate ride up with the top plate or yanked the top plate
 down (standard clamp, lvt delay inverter at L = 0.5 um, lvt gate pull-down so that g is held low early). The
-worst is now 2.029 V (ff_cold), set by the clock generator's p1s_b driver, which overshoots vdd by 40 to 50 mV
-just before it falls. Forward bias fell from 0.45 V to 0.25 V at most.
+worst in the stage is 2.028 V (ff_cold, run U), set by the clock generator's p1s_b driver, which overshoots vdd
+by 40 to 50 mV just before it falls; the switch alone reads 2.007 V there. Forward bias fell from 0.45 V to 0.25 V at most.
 
 **Boosted gate droops over a long sampling phase.** At ff_hot the gate fell from 2.61 V to 1.98 V in a 20 us hold
 with tsel low (`hold`), and by 0.58 V in the 1 us phases of the `settle` reference. The leak was MCH, the Cb charger:
@@ -67,6 +67,24 @@ output to 2.2 V. It is now a minimum-length inverter loaded by a small MIM capac
 **Floating cascode node and power-up forward bias.** The node between the gate cascode and its pull-down floated
 while the switch was on; a small PMOS now holds it at vdd. During the supply ramp the p+ to n-well junction of the
 Cb charging PMOS went 0.43 V forward; an lvt device, which conducts earlier in the ramp, brought it to about 0.3 V.
+
+**ck kicked x over vdd at 1.98 V.** The drawn switch alone reached 2.0552 V at ss, 1.98 V, -40 C in mismatch (the
+design review, DR25). ck's rising edge coupled into x through MXD's upper gate contact and a ck wire beside it
+(0.48 fF), with only the weak MXU holding x, and x went 64 mV over vdd. MXD is now contacted from below only, x
+leaves its drain upward, ck runs on metal4 along the deep n-well's lower edge, and MXU lost its lower gate contact
+(ck to x 0.09 fF, ck to g 0.06 fF). CX, a 2 by 2 um MIM from x to vdd, holds what MXD's own overlap leaves to 12 mV
+over vdd (26 mV without it). A capacitor was chosen over a stronger clamp because a divider acts within the 100 ps
+edge at every corner, while a stronger MXU would fight MXD at turn-on. CX alone slowed x's fall, which let MCH refill
+ct for longer at turn-on: k rose from 0.893 to 0.902 at ss_cold, and cb ran 0.31 V ahead of x. MXD at 0.84 um
+restores x's fall (k 0.891, the junction within 0.22 V). The switch alone now reads 2.0056 to 2.0075 V at 1.98 V
+over tt, ss and ff at both temperatures in ten mismatch samples each, and at most 2.0104 V at sf and fs (run U). k
+was read as (g - in) / vdd 40 ns into each sampling phase of a waveform copy of that run; no bench prints it.
+
+**The kit's well junctions (DR29).** With the kit's junction models on bm, cb, m and ct in place of Magic's quarter
+(areas and perimeters measured on the GDS, the models without their series resistance, which stops transients),
+`sfdr` at ss_hot read 77.359 dBc against 77.434 and `settle` at ss_cold 0.0067908 % against 0.0072487 % (run U, a
+copy of each run's netlist, not committed). The main switch's gate drive at ff_cold falls from 1.707 to 1.691 V and
+the stress is unchanged, so no row loses margin and nothing was changed.
 
 ## OTA and bias
 
@@ -108,7 +126,7 @@ electrical difference and was corrected.
 **Bias current above the supply at power-up.** An ideal 19 uA source pushed the ibias node to 0.78 V while the
 supply was still at 0 V. In `step` the bench current ramps with the supply.
 
-**CI's CPU time with the drawn blocks.** The extracted OTA has 95 devices where its schematic has 13 (every finger
+**CI's CPU time with the drawn blocks.** The extracted OTA had 95 devices where its schematic has 13 (every finger
 and dummy is a device), and the whole-stage transients took 45 % longer; the four configurations came to 117
 core-minutes against a cap of 100. Most of it was fixed step bounds over quiet stretches: `clk` ran at 50 ps, `step`
 and `gain` at 0.2 ns, and the `settle` reference ran two warm-up microseconds it did not need. `clk` now bounds the
@@ -124,6 +142,43 @@ through a noiseless readout, the estimate became 112 to 210 uV over the five cor
 
 **Noise analysis without an input.** `.noise` aborts unless its input source has an AC value; the input source of
 `noise` now has one.
+
+**The noise estimate had five defects (DR35).** The amplify network's x took its DC level through 1 Tohm, which let
+leakage move out to 0.19 to 1.52 V; test gates stood in for the bootswitch; the frozen charge left out Cf's plate f
+and the parasitic on x; the mirror's 1/f noise was counted in both phases, though the auto-zero cancels it; and the
+bench's 50 ohm sources added noise. The bench now holds the amplify point through 1 Gohm from out as `loop` does,
+samples through the bootswitch (Cb's top plate held at vin + 0.88 vdd through 100 Mohm, a fixture whose corner near
+5 kHz lies below every term), reads the frozen charge as kx vx - vbs - (Cf / Cs) vf, with kx = (Cs + Cf + Cp) / Cs
+taken from an AC probe of the sampling network (1.63 to 1.67), weights both phases by 2 sin^2(pi f 50 ns) below
+10 MHz, since the OTA's noise is sampled at the p1a fall and read again 50 ns later, and makes every bench resistor
+noiseless. The estimate is 148 to 212 uV (ss_cold and ff_hot), against 112 to 207 uV before (run S); without the
+weighting it would read 152 to 216 uV, so the 1/f share is small.
+
+**Noise attempts.** At ff_hot the pair carries 41 % of the noise power, the NMOS mirror 30 % and the PMOS sources
+23 %, the switches about 5 % (run S, per-device .noise on the schematic OTA). The attempts, each on the schematic
+OTA against a baseline of 147 to 211 uV there (run S):
+
+| attempt | change | noise (uV) | what it cost |
+|---|---|---|---|
+| 1 | mirror M9, M10 from 16/0.5 to 4/1 | 136 to 191 | `ota_gain` 59.76 dB at ff_hot, under its 60 dB row |
+| 2 | pair from 60/0.5 to 120/0.5, mirror 8/1 | 138 to 194 | reset-loop margin 51.7 deg at ss_cold (from 61), SFDR at ss_hot 78.4 dBc |
+| 3 | 1 pF more on out, mirror 8/1 | 116 to 172 | settling 0.116 % at ss_hot, over its 0.1 % row |
+
+The pair's own share falls only as its gm rises, and it is near weak inversion already, so a wider pair buys little
+and loads x (kx 1.73). Cutting the mirror's and sources' gm at a fixed current needs more overdrive, which the
+1.62 V headroom at out = 1.2 V does not leave. A larger load narrows both noise bands but slows the slewing amplify
+phase. The stretch row stays unmet, with its best figure, in the pending list.
+
+**One fixture for the stage's benches.** `gain`, `sfdr`, `power`, `hold` and `clk` repeated the same supply,
+references, bias, idle test output, tester pin, stage and 1 pF load; `benches/stage.inc` now holds them, and each deck
+adds its clock, vin, hold and tsel. The tester holds atest_in at vcm through 50 ohm in all of them (it was 0 V in
+some). `step` ramps its supply, `settle` runs two stages, `tm` drives the test controls from the controller, and
+`loop` and `noise` hold the switch network apart, so those keep their own.
+
+**Convergence on the extracted blocks (DR4).** `settle` and `sfdr` at reltol 1e-5, vntol 1e-7 and a step bound ten
+times tighter, with the OTA and cap pair as now drawn, against the committed settings (run V): SFDR 88.32 against
+89.13 dBc at tt and 77.49 against 77.50 dBc at ss_hot (a tenth of the margin is 1.7 dB); settling 0.0014 against
+0.0017 % at tt and 0.0088 against 0.0078 % at ss_cold (a tenth of the margin is 0.009 %).
 
 **`bootlin` measured the solver.** Its held samples scattered by about 0.2 mV around a fitted sine, and HD2 moved
 from -62 to -78 dBc with the time step, the read time and the integration method. Two causes were found. The samples
@@ -227,6 +282,23 @@ out at its gap level for 3.5 ns.
 (xtrtol = 7) read the bootswitch's largest terminal difference 7 mV low at ff_cold, where the stress margin is about
 15 mV. `tm` keeps ngspice's own setting, within 1 mV of a run at reltol 1e-5 with a 10 ns bound.
 
+**Outputs decoded from the state (DR31, DR40).** The controller's outputs were flops already, but aten_b was an
+inverter after aten's flop, and nothing checked that an output comes from a flop: an output decoded from the
+three-bit state reads the same in zero-delay simulation and can glitch as the state changes (level A to level B
+flips every bit). aten_b has a flop of its own now, and `tmc` synthesises the controller with Yosys and counts the
+outputs that no flop drives (`logic_registered`); a fault that decodes hold from the state is caught there. The
+benches also instantiate the controller at its default parameters, so a changed step count fails the datasheet's,
+and the reset test checks the state registers as well as the outputs, also on a second controller held in reset
+from time 0 (an unreset counter reads 21 unknown bits there, with every output known).
+
+**The tm bench's logic edges (DR32).** The controller's outputs reached the stage 1 ns after the clock with 0.3 ns
+edges at every corner; the routed design gives 0.8 to 3.0 ns and 0.36 to 1.05 ns edges (20 to 80 %). `make
+tm-timing` reads the routed design's latest clock-to-output arrival and edge at the Liberty nearest each corner,
+and the deck takes them by supply (run R). The Icarus shim reported a time reversal with its own delay at 1 ps,
+since ngspice rejects the step that holds the clock edge, so 0.3 ns stays in d_cosim and the rest is in a delay
+buffer on each output. The readings moved by under 0.1 mV. The flow now constrains clk at 10 MHz, the stage's own
+clock, with the outputs due 10 ns after the falling edge: setup slack 6.86 ns, hold 0.17 ns (run R).
+
 **A missing logic object hangs the run.** Without the compiled controller, Icarus prints an error and ngspice waits
 for ever; the `tm` bench therefore has a 10 minute limit, and `make` builds the object (`make cosim`).
 
@@ -252,9 +324,25 @@ to 73.9 degrees (amplify) and from 62.4 to 60.9 degrees (reset), both still insi
 plates on metal3 without crossing, so the f rails run on metal2 with a via2 at each Cf unit; no bs or f wire lies
 under x's metal. Magic needs 1.34 um from a MIM to unrelated metal3, which set the 3.2 um gap of the joiners.
 
+**Capacitor pair pins inside a ring (DR27).** The pins sat inside a closed metal4 ring of dummies, so x could leave
+only on metal5, unshielded. Both pitches are now even (17.95 by 13.43 um). x leaves up the centre gap on metal4
+between the dummies' vss top plates and two vss guards, a vss metal5 sheet covers the block, and bs and f run down
+past the bottom dummies to the bottom edge. The shield adds about 145 fF from x to vss (162.3 fF in all), which
+raises the readout factor of the frozen charge (`noise`, readout_kx 1.65); the gain at tt is unchanged (1.9983) and
+`sfdr` at ss_hot read 77.17 dBc against 77.43 before (run W). The area grew from 5863 to 7187 um2.
+
+**Nothing checked the pair's matching (DR28).** With every Cf unit in one row, DRC, LVS and `cap_ratio` still
+passed. The `ratio` bench now scales each extracted unit by 1 + g d, with d its distance from the array's centre
+along x, then along y, from a table of each unit's place read once from the extraction's device positions; g is
+2.3e-4 per um, the kit's whole MIM-density spread across its corners laid across 1 mm, a deliberately steep case.
+The common centroid cancels it (2.0002 to 2.0003); the one-row slip reads 1.9883, which the row
+`cap_ratio_gradient` (the 0.2 % that the gain budget gives Cs over Cf) catches. The deck checks that the 18 units
+its table puts in the ring carry no capacitance to x, so a table gone stale with the grid fails the row; it cannot
+tell two inner units apart.
+
 **MIM units read 4.8 % high.** Magic's extraction adds the metal4 top-plate contact over each unit's own metal3 plate,
-about 12 fF a unit, which the MIM model already holds. Cs and Cf read 2.096 and 1.048 pF and their ratio is unchanged
-(2.0002 at tt, `signoff run signoff/cappair.toml`); the same count puts 16.7 fF across Cb in the bootswitch.
+about 12 fF a unit, which the MIM model already holds. Cs and Cf read 2.0935 and 1.0466 pF and their ratio is
+unchanged (2.0002 at tt, run W); the same count puts 16.7 fF across Cb in the bootswitch.
 
 **Bootswitch metal3 near the MIMs.** Via3 pads and the out lead sat within 1.34 um of a MIM (capm.2b_a, capm.11), and
 CD too close to CBM; the pads, the out lead and CD moved clear.
@@ -264,9 +352,9 @@ g pulled x to 0.15 V while cb was still at 0.61 V, 0.46 V forward, and MTG saw 2
 behind a vdd shield on metal2 (0.52 fF), which gives 0.25 V and 1.888 V.
 
 **Bootswitch stress rests on its parasitics.** Without the estimated capacitors the schematic misses the stress row at
-ff (2.061 V at ff_cold, MTG), because a lighter g and ct raise k. The drawn switch meets it (2.034 V at ff_cold,
-`signoff run signoff/bootswitch.toml`) with the extracted parasitics on g and ct, 16 mV inside the bar; k is 0.894 at
-most (ss_cold, in = 0.75 V).
+ff (2.061 V at ff_cold, MTG), because a lighter g and ct raise k. The drawn switch meets it with the extracted
+parasitics on g and ct: 2.034 V at ff_cold before the x clamp (run C), 2.0066 V with it (run U); k is 0.891 at most
+(ss_cold, in = 0.75 V).
 
 ## Extraction against the estimates
 
@@ -278,7 +366,7 @@ bootswitch figures to vss and vdd together).
 |---|---|---|
 | OTA f1, f2 | 10, 10 | 95, 99 |
 | OTA d1, out, pb, tail | 8, 5, 10, 5 | 32, 25, 101, 25 |
-| pair x, bs, f to vss | 20, 60, 35 | 17.0, 27.6, 21.1 |
+| pair x, bs, f to vss | 20, 60, 35 | 162.3, 58.8, 37.2 (17.0, 27.6, 21.1 before the met5 shield) |
 | bootswitch g (wire) | 6 | 5.5 to the rails, 11.9 in all |
 | bootswitch ct (well and wire) | 14 | 6.5 to the rails |
 | bootswitch cb (well and wire) | 22 | 12.9 to the rails |
