@@ -1,9 +1,11 @@
 # ota: folded-cascode OTA layout
-# Units um, origin lower left. Left, bottom up: NMOS cascodes and mirror, PMOS cascodes, M11 beside them;
-# right: M12 and the tail, input pair in its p+ ring; across the top: the PMOS sources.
+# Units um, origin lower left. Left, bottom up: NMOS cascodes and mirror, PMOS cascodes; right: the tail with
+# M12, input pair in its p+ ring; across the top: the PMOS sources with M11.
 # Wiring: m1 on the strips and gate bars, m2 buses along each row, m3 risers between rows.
 # Matching: every array ends in a dummy gate on its own diffusion at the array pitch, and its two diffusion
 # ends go one to each device, so that the fingers of the two devices see the same lengths of diffusion.
+# Each reference sits on its mirror's diffusion, in its unit fingers, where its fingers' mean length of
+# diffusion is the mirror's: M11 with M3/M4, M12 with the tail.
 # A dummy on a rail has all terminals there; one on a signal net has its gate and outer strip on the rail.
 
 drc off
@@ -149,14 +151,13 @@ proc bar {x1 x2 y hw side pmos} {
 # device fingers
 unit ota_n1  sky130_fd_pr__nfet_01v8_lvt 10  0.5 t
 unit ota_n2  sky130_fd_pr__nfet_01v8_lvt 10  0.5 b
-unit ota_n0  sky130_fd_pr__nfet_01v8     7   1   t
 unit ota_n12 sky130_fd_pr__nfet_01v8     4   1   t
+unit ota_n12b sky130_fd_pr__nfet_01v8    4   1   b
 unit ota_n7  sky130_fd_pr__nfet_01v8     8   0.5 t
 unit ota_n7b sky130_fd_pr__nfet_01v8     8   0.5 b
-unit ota_n12b sky130_fd_pr__nfet_01v8    4   1   b
 unit ota_p3  sky130_fd_pr__pfet_01v8     15  1   b
+unit ota_p3t sky130_fd_pr__pfet_01v8     15  1   t
 unit ota_p5  sky130_fd_pr__pfet_01v8     15  0.5 t
-unit ota_p11 sky130_fd_pr__pfet_01v8     19  1   t
 
 cellname create ota
 load ota
@@ -165,44 +166,48 @@ select clear
 set insts {}
 
 # ---- rails and wells
-# vdd: n-taps above and below the sources, under the cascodes and M11, joined on the left edge
-rect nwell 0 27.2 56.6 45.0
-rect nwell 0 10.0 29.0 27.2
-rect nwell 22.2 7.0 29.0 10.0
-tap n 0.3 56.3 44.285
-rect m1 0.1 44.1 56.5 44.8
+# vdd: n-taps above and below the sources and under the cascodes, joined on the left edge
+rect nwell 0 27.2 64.34 45.5
+rect nwell 0 10.0 23.5 27.2
+tap n 0.3 64.04 44.75
+rect m1 0.1 44.565 64.24 45.265
 # LU.3: no p-diffusion 15 um from an n-tap, and the source fingers are 15 um
-tap n 0.3 56.3 27.6
+tap n 0.3 64.04 27.6
 tap n 0.3 22.3 10.535
-rect m1 22.1 7.285 22.7 10.65
-rect m1 0.1 10.3 0.5 44.8
+rect m1 0.1 10.3 0.5 45.265
 # vss: p-taps along the bottom
-tap p 0.3 56.3 0.285
-rect m1 0 0 56.6 0.6
+tap p 0.3 64.04 0.285
+rect m1 0 0 64.34 0.6
 
-# ---- M3/M4 sources, pfet 15/1, 20 fingers each, one diffusion, vdd strips at both ends
-# drain pairs A B A B A B B A B B A A B A A B A B A B (A = M3 on f1): each finger mirrors one of
-# the other device about the centre, so both get one diffusion end and equal centroids
+# ---- M3/M4 sources and M11, pfet 15/1, 20 + 20 + 5 fingers, one diffusion, vdd strips at both ends
+# drain pairs A B A C B A B B A B B D A A B A A B A C B A B (A = M3 on f1, B = M4 on f2, C = M11 on pb,
+# D = M11 and a dummy X, its gate contact on top up to the vdd rail): each finger of M3 mirrors one of M4
+# about the centre, so both get one diffusion end and equal centroids; M11's pairs at the fourth place from
+# each end and in the middle give its fingers M3's mean length of diffusion, within 1.1 % of current (tt and
+# ss, the kit's stress model)
 set y1 36.2
 set f1a 29.4
 set f2a 31.1
-set src [string map {A AA B BB} ABABABBABBAABAABABAB]
-run {A ota_p3 B ota_p3} 3.36 $y1 1.29 $src
+set src [string map {A AA B BB C CC D CX} ABACBABBABBDAABAABACBAB]
+run {A ota_p3 B ota_p3 C ota_p3 X ota_p3t} 3.36 $y1 1.29 $src
 set nets {}
-for {set j 0} {$j <= 40} {incr j} {
+for {set j 0} {$j <= 46} {incr j} {
     if {$j % 2} {
-        lappend nets [expr {[string index $src [expr {$j-1}]] eq "A" ? "f1" : "f2"}]
+        lappend nets [dict get {A f1 B f2 C pb} [string index $src [expr {$j-1}]]]
     } else {
         lappend nets vdd
     }
 }
-strips 2.715 1.29 $nets [dict create f1 $f1a f2 $f2a] [dict create vdd {43.7 44.1}]
-bus 2.4 54.6 $f1a
-bus 2.4 54.6 $f2a
-# gate bar pb
-bar 2.88 54.15 $y1 7.5 b 1
+# M11's drain strips down to the gate bar
+strips 2.715 1.29 $nets [dict create f1 $f1a f2 $f2a] [dict create vdd {43.7 44.6} pb {28.35 29.0}]
+bus 2.4 62.34 $f1a
+bus 2.4 62.34 $f2a
+# gate bar pb; X's gate up to the vdd rail beside its vdd strip
+bar 2.88 61.89 $y1 7.5 b 1
+set xx [expr {3.36 + 1.29*[string first X $src]}]
+rect m1 [expr {$xx - 0.48}] 43.9 [expr {$xx + 0.76}] 44.6
 dummy ota_p3 2.07 $y1 l
-dummy ota_p3 54.96 $y1 r
+dummy ota_p3 62.70 $y1 r
 
 # ---- M5/M6 cascodes, pfet 15/0.5, groups A4 B4 B4 A4, each on its own diffusion between dummies
 # M5 and M6 share no source or drain net; equal groups give every finger the same diffusion
@@ -231,18 +236,6 @@ rect m2 0 26.4 19.5 26.9
 riser 11.3 $f1b $f1a
 riser 8.0 $f2b $f2a
 riser 14.6 $f2b $f2a
-
-# ---- M11 pb diode, pfet 19/1 x 2 between dummies: strips vdd pb vdd, own n-tap below
-# 19 um fingers as drawn: at 4 x 9.5 um the model gives the OTA 3 % less current
-group {A ota_p11} 23.665 17.3 1.29 AA
-strips 24.31 1.29 {vdd pb vdd} {} [dict create vdd {7.4 7.8}]
-tap n 22.6 28.5 7.4
-bar 24.475 26.725 17.3 9.5 t 1
-# gate to drain, up to the gate bar of M3/M4, and to M12 on m2
-via1 25.6 20.4
-via1 25.6 27.15
-via1 25.6 28.35
-rect m2 25.46 20.1 25.74 28.5
 
 # ---- M7/M8 cascodes, nfet 8/0.5, groups A1 B1 B1 A1, each finger on its own diffusion between dummies
 set y3 5.0
@@ -307,10 +300,10 @@ bus 43.9 54.1 $tlp
 # gate bars, out to the right edge on m2
 bar 44.425 52.785 $yp 5 t 0
 via1 52.5 24.305
-rect m2 52.3 24.05 56.6 24.55
+rect m2 52.3 24.05 64.34 24.55
 bar 46.005 53.575 $yp 5 b 0
 via1 53.3 13.695
-rect m2 53.1 13.45 56.6 13.95
+rect m2 53.1 13.45 64.34 13.95
 # p+ ring on vss
 tap p 41.915 56.085 12.7
 tap p 41.915 56.085 25.3
@@ -320,38 +313,44 @@ sky130::mcon_draw vert
 box values 55.915um 12.7um 56.085um 25.3um
 sky130::subconn_draw
 sky130::mcon_draw vert
-rect m1 55.885 0.6 56.115 12.7
+rect m1 41.885 0.6 42.115 12.7
 # f1 and f2 up to the sources
 riser 49 $f1p $f1a
 riser 47.42 $f2p $f2a
 riser 50.58 $f2p $f2a
 
-# ---- M0 tail, nfet 7/1 x 6 between dummies: strips vss tail vss tail vss tail vss
-group {A ota_n0} 44.485 4.5 1.29 AAAAAA
-strips 45.13 1.29 {vss tail vss tail vss tail vss} [dict create tail 6.0] [dict create vss {0.6 1.0}]
-bus 46.1 51.9 6.0
-bar 45.295 52.705 4.5 3.5 t 0
-riser 49 6.0 $tlp
-
-# ---- M12 pb pull-down, nfet 4/1 between dummies: strips pb vss, gate on m2 to the vbn bar of M0
-dummy ota_n12b 39.645 3.0 l 0.3
-run {A ota_n12} 40.935 3.0 1.29 A
-dummy ota_n12 42.225 3.0 r
-strips 41.58 1.29 {vss} {} [dict create vss {0.6 1.0}]
-via1 40.935 5.305
-rect m2 40.8 5.1 41.07 8.55
-rect m2 40.8 8.05 46.2 8.55
-via1 46.0 8.305
-# pb up to M11 on m3, then west on m2
-via1 40.29 3.0
-rect m2 40.14 2.8 40.44 3.9
-via2 40.29 3.6
-rect m3 39.99 3.3 40.59 20.7
-via2 40.29 20.4
-rect m2 25.46 20.1 40.6 20.7
-
-# vbn to the bottom edge
-rect m2 43.8 0 44.2 8.55
+# ---- M0 tail and M12, nfet 4/1 (the vbn unit), 11 + 2 fingers, one diffusion between dummies
+# fingers T T T T T T T T T T P P T (T = M0 on tail, P = M12 on pb), vss strip at the left end, the last T's tail
+# strip at the right, with the end dummy on tail; M12's pair at the sixth place gives its fingers the mean length
+# of diffusion of M0's within 0.3 % of current (tt and ss, the kit's stress model)
+set yt 3.0
+set tlb 3.9
+set pbb 2.2
+set tl TTTTTTTTTTPPT
+dummy ota_n12 44.485 $yt l
+run {T ota_n12 P ota_n12} 45.775 $yt 1.29 $tl
+dummy ota_n12b 62.545 $yt r 0.3
+set nets {}
+for {set j 0} {$j <= 13} {incr j} {
+    if {$j % 2} {
+        lappend nets [dict get {T tail P pb} [string index $tl [expr {$j-1}]]]
+    } else {
+        lappend nets vss
+    }
+}
+strips 45.13 1.29 $nets [dict create tail $tlb pb $pbb] [dict create vss {0.6 1.0}]
+bus 46.1 62.2 $tlb
+bus 59.0 61.9 $pbb
+# gate bar vbn, out to the bottom edge on m2 left of the array
+bar 45.295 61.735 $yt 2 t 0
+via1 45.8 5.305
+rect m2 43.2 5.1 46.0 5.5
+rect m2 43.2 0 43.6 5.5
+riser 49 $tlb $tlp
+# pb up to the gate bar of the sources on m3
+riser 61.5 $pbb 27.75
+via1 61.5 28.35
+rect m2 61.3 27.7 61.7 28.5
 
 # flatten the fingers
 foreach i $insts {
@@ -366,15 +365,15 @@ proc pin {name layer x y} {
 }
 # vbp, unused inside, on a lone m2 piece
 rect m2 0 36.0 1.0 36.5
-pin inp  metal2 56.3 24.3
-pin inn  metal2 56.3 13.7
+pin inp  metal2 64.1 24.3
+pin inn  metal2 64.1 13.7
 pin out  metal2 0.3 12.2
-pin vbn  metal2 44.0 0.3
+pin vbn  metal2 43.4 0.3
 pin vbcn metal2 0.3 9.3
 pin vbcp metal2 0.3 26.65
 pin vbp  metal2 0.3 36.25
-pin vdd  metal1 28.0 44.45
-pin vss  metal1 28.0 0.3
+pin vdd  metal1 32.0 44.9
+pin vss  metal1 32.0 0.3
 
 # inner nets, labelled for the probes
 proc net {name layer x y} {
@@ -387,7 +386,7 @@ net d1   metal2 3.2 $d1b
 net n1   metal2 2.4 $n1c
 net n2   metal2 4.6 $n2c
 net tail metal2 45.0 $tlp
-net pb   metal2 25.6 24.0
+net pb   metal2 61.5 28.35
 
 select top cell
 save ota

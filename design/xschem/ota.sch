@@ -10,8 +10,8 @@ No compensation capacitor: the load on out sets the dominant pole.
 The PMOS sources take a local gate pb at a fifth of the current density of the bias convention's vbp diode:
 at vbp their saturation voltage would be 0.26 V at ss_hot, and out = 1.2 V at 1.62 V would push them into triode.
 vbp is not used inside this cell.} 40 -970 0 0 0.2 0.2 {}
-T {local source reference: 38/1 at 19 uA, the density of M3 and M4} 240 -880 0 0 0.2 0.2 {}
-T {4/1 at vbn: 19 uA into M11} 240 -430 0 0 0.2 0.2 {}
+T {5 x 15/1, the unit finger of M3 and M4, on their diffusion: 38 uA sets 152 uA in each} 240 -880 0 0 0.2 0.2 {}
+T {2 x 4/1, the vbn unit of the bias cell: 38 uA into M11} 240 -430 0 0 0.2 0.2 {}
 T {300/1: 143 uA at Vdsat 0.136 V, ss_hot; L = 1 um for output resistance} 540 -880 0 0 0.2 0.2 {}
 T {as M3} 840 -860 0 0 0.2 0.2 {}
 T {120/0.5: 41 uA at Vdsat 0.097 V, ss_hot; the low Vsg leaves M3 0.23 V, which holds the gain at out = 1.2 V} 540 -720 0 0 0.2 0.2 {}
@@ -23,7 +23,8 @@ T {60/0.5 lvt near weak inversion: gm 1.66 mS at 102 uA, ss_hot; 0.13 pF of gate
 T {as M1} 1540 -700 0 0 0.2 0.2 {}
 T {Dummies: the layout's end dummies that share a strip with a signal net, gate and outer strip on the rail (off);
 with them every matched array's diffusion ends are equal} 1840 -1000 0 0 0.2 0.2 {}
-T {42/1 at vbn: 10.5 x 19 uA = 200 uA; Vds 0.24 V at ss_cold} 1390 -380 0 0 0.2 0.2 {}
+T {11 x 4/1, the vbn unit, on M12's diffusion: 209 uA, 48 uA left in each cascode; Vds 0.24 V at ss_cold.
+At 10 units the gain at out = 1.2 V fell to 62.4 dB at ss_hot} 1390 -380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 60 -820 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 60 -790 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 60 -760 0 0 {name=p3 lab=out}
@@ -33,12 +34,12 @@ C {devices/ipin.sym} 60 -670 0 0 {name=p6 lab=vbcp}
 C {devices/ipin.sym} 60 -640 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} 60 -600 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} 60 -570 0 1 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=M11 L=1 W=38 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=M11 L=1 W=75 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l1 lab=pb}
 C {devices/lab_pin.sym} 320 -830 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l3 lab=pb}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M12 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l5 lab=vbn}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=vss}
@@ -93,7 +94,7 @@ C {devices/lab_pin.sym} 1580 -650 0 0 {name=l45 lab=inn}
 C {devices/lab_pin.sym} 1620 -680 0 1 {name=l46 lab=f2}
 C {devices/lab_pin.sym} 1620 -620 0 1 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 1620 -650 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -450 0 0 {name=M0 L=1 W=42 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -450 0 0 {name=M0 L=1 W=44 nf=11 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1430 -450 0 0 {name=l49 lab=vbn}
 C {devices/lab_pin.sym} 1470 -480 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 1470 -420 0 1 {name=l51 lab=vss}
@@ -140,9 +141,15 @@ C {devices/lab_pin.sym} 2180 -250 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 2220 -280 0 1 {name=l125 lab=out}
 C {devices/lab_pin.sym} 2220 -220 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2220 -250 0 1 {name=l127 lab=vss}
-T {end dummy of M12 on pb, 4/1, gate and outer strip at vss} 2140 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -650 0 0 {name=MD8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 -650 0 0 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 2220 -680 0 1 {name=l129 lab=pb}
-C {devices/lab_pin.sym} 2220 -620 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 2220 -650 0 1 {name=l131 lab=vss}
+T {dummy beside M11 in the middle of the source array, on pb, gate and outer strip at vdd} 2140 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -650 0 0 {name=MD8 L=1 W=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -650 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2220 -680 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2220 -620 0 1 {name=l130 lab=pb}
+C {devices/lab_pin.sym} 2220 -650 0 1 {name=l131 lab=vdd}
+T {end dummy of the tail array on tail, 4/1, gate and outer strip at vss} 2440 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -650 0 0 {name=MD9 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -650 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 2520 -680 0 1 {name=l133 lab=tail}
+C {devices/lab_pin.sym} 2520 -620 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 2520 -650 0 1 {name=l135 lab=vss}
