@@ -313,7 +313,28 @@ the 15 um of rule LU.3. A second n-tap bar runs under the source row.
 
 **M11 split into narrower fingers.** Splitting M11 into 4 x 9.5 um fingers cut the OTA current from 307 to 297 uA and
 moved the gain by 1 dB, because the models depend on the width of a finger and the mirror no longer matched M3 and
-M4. M11 keeps its 2 x 19 um fingers in a taller slot of its own.
+M4. That is why M11 is now built from M3's own 15/1 finger (below).
+
+**OTA diffusion ends (DR26).** Both end fingers of the input pair were M2's, of the source array M4's and of the
+mirror M9's, and the dummies stood on diffusions of their own. Magic writes no sa/sb, so no bench saw it. With each
+finger's drawn length of diffusion written into a copy of the extraction (M1 to M10; a script and deck outside the
+project), the offset was +2.61, +3.35 and +2.23 mV at tt, ss_cold and ff_hot. Every array now ends in a dummy gate on
+its own diffusion at the array pitch, and each device has one diffusion end: the pair as drain pairs A B B A A B,
+the sources with each finger mirroring one of the other device, the mirror as n1-vss-n2 and n2-vss-n1, the cascodes
+in equal groups. The same run gives -0.033, -0.025 and -0.042 mV (run T). A first cut tied each dummy's gate to the
+net of the strip it shared; that gate capacitance on f1, f2, n1, n2, d1 and out cost 4.9 degrees of reset-loop margin
+at ss_cold. Dummies on a signal net now have their gate and outer strip on the rail and stand in the schematic.
+
+**Reference devices not built from their mirrors' units.** M11 (2 x 19 um, in a slot of its own), M12 (4/1) and the
+tail M0 (7/1 fingers) did not share their mirrors' unit fingers or diffusion. With every finger annotated, the OTA
+current fell from 308 to 232 uA at tt, and at ss_cold d1 fell to 0.25 V and the OTA left its operating region
+(-82 mV offset): the kit's PMOS current moves by some 60 % between a finger 1.6 um from its diffusion end and one at
+27 um. M11 is now five of M3's 15/1 fingers on the source diffusion, placed where their mean current matches M3's
+within 1.1 %, and M12 (2 x 4/1, 38 uA) shares one diffusion with M0 (11 x 4/1), within 0.3 %. With 10 tail units the
+cascode branches carried 57 uA and the gain at out = 1.2 V fell to 62.4 dB at ss_hot, so M0 has 11 (209 uA). With
+every OTA transistor annotated the OTA draws 338 uA at tt and 326 uA at ss_cold, and the offset is -0.050 and
+-0.035 mV (run T); the 3 % above the plain extraction is the bench's bias reference, which has no stress terms. The
+OTA grew to 64.3 by 45.5 um.
 
 **Folding nodes carry ten times their estimate.** The drawn OTA gives 95 and 99 fF on f1 and f2 and 101 fF on pb,
 against 10 fF each in the estimates, mostly inside the devices (drain strips beside source strips, buses over the
