@@ -47,6 +47,24 @@ Runs named in the tables:
   README and the datasheet.
 - run P: ``.ci/run`` on a clean clone of commit a63ed8a with an empty HOME, timed (see DR24); the design and its
   benches are those of commit cf6fc87, and only documents and pictures differ.
+- run R: ``flow/run.sh`` with clk at 10 MHz, then ``make tm-timing`` (the routed controller's clock-to-output delays
+  and edges at the Liberty nearest each corner), and ``signoff sim`` of ``tm`` at ss_cold and ff_cold on them.
+- run S: ``signoff sim`` of ``noise`` at every corner with the corrected estimate (commit affc01e), then on a
+  scratch copy with the OTA from its schematic: the baseline, a per-device breakdown at ff_hot, and three attempts,
+  each with ``noise``, ``ota``, ``loop``, ``settle`` and ``sfdr`` at their worst corners.
+- run T: ``signoff run signoff/ota.toml`` after the OTA's arrays and then its reference devices were redrawn, the
+  stage's ``ota``, ``loop``, ``settle``, ``sfdr``, ``gain``, ``power``, ``step``, ``tm``, ``noise``, ``hold`` and
+  ``model`` at their worst corners, and an offset run outside the project with each finger's drawn sa and sb
+  written into the OTA's extraction, before and after.
+- run U: ``signoff run signoff/bootswitch.toml`` after the x clamp; the switch alone at sf and fs at 1.62 and 1.98 V,
+  -40 and 85 C, ten samples each (a configuration outside the project); the stage's ``stress``, ``sfdr``,
+  ``settle``, ``hold``, ``step`` and ``bootlin``; and ``sfdr`` at ss_hot and ``settle`` at ss_cold with the kit's
+  junction models on the switch's wells, on copies of their netlists.
+- run V: ``signoff sim`` of ``settle`` (tt, ss_cold) and ``sfdr`` (tt, ss_hot) with the OTA and the capacitor pair
+  as drawn at commit a41645f, once as committed and once with reltol 1e-5, vntol 1e-7 and each deck's
+  step bound ten times tighter.
+- run W: ``signoff run signoff/cappair.toml`` after the pair's pins, shield and gradient case, with both layout
+  faults; the five crossings of ``ratio``; the stage's ``gain`` at tt and ``sfdr`` at ss_hot.
 
 First round: the plan
 ---------------------
