@@ -63,16 +63,21 @@ let full_st = (full_p1s + full_p1t + abs(full_p1s - full_p1t)) / 2
 let late1 = (full_p1 + full_st - abs(full_p1 - full_st)) / 2
 
 * gaps: last p1-group turn-off to p2 turn-on, p2 turn-off to first p1-group turn-on
+* The advance is read from the second period on, each from its own p1a fall: where the operating point leaves the
+* generator waiting to park bs (x_ss_hot_high), p1s stays off through the first period and has no fall there.
 let k = 1
 while k <= 12
   meas tran t_off1 when group1=h fall=$&k
   meas tran t_on2 when on_p2=h rise=$&k
   let gap = (t_on2 - t_off1) * 1e9
   echo "nonoverlap_ns = $&gap"
-  meas tran t_a when on_p1a=h fall=$&k
-  meas tran t_l when late1=h fall=$&k
-  let adv = (t_l - t_a) * 1e9
-  echo "advance_ns = $&adv"
+  if k > 1
+    meas tran t_a when on_p1a=h fall=$&k
+    let t_from = t_a - 2n
+    meas tran t_l when late1=h fall=1 from=$&t_from
+    let adv = (t_l - t_a) * 1e9
+    echo "advance_ns = $&adv"
+  end
   let k = k + 1
 end
 let k = 1
