@@ -175,6 +175,12 @@ adds its clock, vin, hold and tsel. The tester holds atest_in at vcm through 50 
 some). `step` ramps its supply, `settle` runs two stages, `tm` drives the test controls from the controller, and
 `loop` and `noise` hold the switch network apart, so those keep their own.
 
+**The generator can start unparked.** At the crossing x_ss_hot_high (ss, 1.98 V, 85 C, high passives) the
+operating point of `clk` left the generator waiting to park bs, so p1s stayed off through the first period and the
+bench's count of p1-group falls ran one short: its last advance measure found nothing and voided the run (run Y).
+This is the power-up behaviour the generator is built for, not a fault. The bench now reads each advance from its
+own p1a fall, from the second period on.
+
 **Convergence on the extracted blocks (DR4).** `settle` and `sfdr` at reltol 1e-5, vntol 1e-7 and a step bound ten
 times tighter, with the OTA and cap pair as now drawn, against the committed settings (run V): SFDR 88.32 against
 89.13 dBc at tt and 77.49 against 77.50 dBc at ss_hot (a tenth of the margin is 1.7 dB); settling 0.0014 against
