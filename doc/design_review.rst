@@ -305,3 +305,140 @@ Second round: the first cut and the plan of the remaining work
        16 min 2 s and 101 min 41 s at commit 9a29328 (run N), as step bounds were widened and simulated time
        where nothing is read was cut, each change compared at every corner first (runs H, I and L; the design
        note "CI time"). Earlier: 13 min 23 s and 88 min 52 s at commit 0544672 (run F)
+Third round: the finished stage, run beside its sign-off
+--------------------------------------------------------
+
+Held when every part of the specification had landed, by running the stage where the sign-off corners do not reach
+(other process skews, the 1.98 V crossings in mismatch), reading the layouts device by device, trying the model and
+the logic on cases they were never fitted or checked on, and reading the documents, the tests and the noise
+estimate. The last five rows come from a review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 16 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - present result
+   * - DR25
+     - The drawn switch alone reaches 2.0437 to 2.0533 V at ss, 1.98 V, 85 C in mismatch (and 2.0552 V at -40 C):
+       ck's rising edge kicks x over vdd through MXD's gate overlap and a ck wire beside it, with only the weak MXU
+       holding x.
+     - high
+     - No ck metal or gate contact faces x (MXD contacted from below, ck on metal4 along the well's edge); a 9 fF
+       MIM from x to vdd holds what MXD's own overlap leaves; MXD doubled so that x falls as fast as before and k
+       stays at 0.891.
+     - locked row ``bootstrap_stress_high_supply`` (1.98 V, -40 and 85 C, tt, ss and ff, ten samples each)
+     - 2.0056 to 2.0075 V over the 60 values; sf and fs at 1.98 V in mismatch at most 2.0104 V; ck to x 0.09 fF
+       (run U)
+   * - DR26
+     - The OTA's matched arrays give both diffusion ends to one device and its dummies stand on their own
+       diffusion; with the drawn sa and sb the offset is 3.0 to 3.4 mV, which no bench sees.
+     - medium
+     - Dummy gates on the same diffusion at the array pitch, each array's ends shared equally, and M11, M12 and the
+       tail built from their mirrors' unit fingers on their diffusion.
+     - an offset run with each finger's drawn sa and sb written into the extraction, outside CI; ``tm_offset``
+     - arrays annotated: +2.61, +3.35, +2.23 mV before, -0.033, -0.025, -0.042 mV after (tt, ss_cold, ff_hot); every
+       transistor annotated: -0.050 and -0.035 mV at tt and ss_cold, where the old layout left its operating region
+       (run T)
+   * - DR27
+     - The cap pair's pins sit inside a closed metal4 ring of dummies, so x can leave only on metal5, unshielded.
+     - medium
+     - Every pin on the edge; x leaves on metal4 between vss guards; a vss metal5 shield over the array; even pitches.
+     - ``ratio`` prints x's capacitance to vss and, with every unit's MIM removed, to bs and f
+     - in the pair alone x meets only its plates and vss: 162.3 fF to vss (17.0 before the shield), 0.29 fF of the
+       wiring to bs and f out of proportion to the unit counts (run W)
+   * - DR28
+     - With every Cf unit in one row, DRC, LVS, ``cap_ratio`` and its mismatch row still pass: nothing checks the
+       matching.
+     - medium
+     - The ratio under a linear gradient from each unit's drawn place, and a layout fault that moves Cf off the
+       centroid.
+     - row ``cap_ratio_gradient`` (the 0.2 % that the gain budget gives Cs over Cf); fault
+       ``cf_row_off_centroid_layout``
+     - 2.0002 to 2.0003 at every corner and crossing; the fault reads 1.9883 and is caught (runs W and Y)
+   * - DR29
+     - Magic gives the switch's wells about a quarter of the kit's junction capacitance, so settling and SFDR are
+       judged on a switch that is slightly too strong.
+     - low
+     - None needed: with the kit's junctions no row loses margin.
+     - one recorded ``sfdr`` and ``settle`` run at their worst corners with the kit's junction models added
+     - SFDR at ss_hot 77.359 against 77.434 dBc; settling at ss_cold 0.0068 against 0.0072 % (run U)
+   * - DR31
+     - The controller's outputs could be decoded from its state and glitch as it changes; the benches override the
+       step count; the reset test, X-optimistic, sees known outputs over an unknown state.
+     - medium
+     - aten_b from its own flop; the benches at the default parameters against the datasheet's counts; the reset
+       test checks the state registers too, also with rst_n low from time 0.
+     - ``tmc`` (rows ``logic_bench``, ``logic_reset``, ``logic_registered``); fault ``tmctl_decoded_hold``
+     - no failed check, no unknown bit, no output without its flop; a counter left out of reset reads 21 unknown bits
+       (a trial, not a fault entry)
+   * - DR32
+     - The ``tm`` bench ran the controller with a 1 ns delay and 0.3 ns edges at every corner, against 2.6 ns routed
+       at the slow corner; the flow timed the controller at the tester's clock only.
+     - medium
+     - Output delays and edges per supply from the routed timing (``make tm-timing``); the flow constrains clk at
+       10 MHz with the outputs due 10 ns after the falling edge.
+     - ``tm`` at every corner; ``logic_setup``, ``logic_hold``
+     - readings moved by under 0.1 mV; setup slack 6.86 ns and hold 0.17 ns at 10 MHz (run R)
+   * - DR33
+     - The tester procedure could not be turned into a test program: no conditions, levels, reset, formulas on
+       measured levels, guard bands, pin load or fail actions.
+     - medium
+     - The datasheet's section "Test mode and the production tester" gives each.
+     - the datasheet, against ``tm``
+     - written; the guard band rests on ``tm_gain`` against ``gain`` at each corner
+   * - DR34
+     - Three slips in the project's own code pass its tests: the coprime-cycles check and the carrier check of the
+       spectrum script removed, and the ramp's worst-point pick returning its first point.
+     - medium
+     - Cases that reach each: 30 cycles of 64, a 31-cycle record read as 29, two unequal bumps in both orders.
+     - the project's own tests
+     - each slip, tried on a copy, fails exactly its test
+   * - DR35
+     - The noise estimate has five defects (amplify point, test gates for the bootswitch, the vf term and Cp, 1/f
+       counted twice, the bench's sources); corrected it reads 141 to 201 uV.
+     - medium
+     - The estimate corrected; three attempts at the stretch row, each with its cost.
+     - ``noise`` at every corner
+     - 148 to 212 uV (run S); the attempts reached 116 to 172 uV at best, at the cost of settling (0.116 % at
+       ss_hot); the stretch row stays unmet and in the pending list
+   * - DR36
+     - DR10's 65 to 70 deg target and DR4's convergence run on the extracted blocks are missing from the pending
+       list, and several figures in the design notes name no run.
+     - low
+     - The pending list carries DR10's target with its figures; the convergence run was made; the notes name runs.
+     - the pending list; run V
+     - reset loop 61.7 deg at ss_cold (run T), 58.6 deg at x_ss_cold (run Y); run V moved SFDR by 0.8 dB at tt and
+       0.01 dB at ss_hot and settling by 0.001 % at ss_cold, each under a tenth of its margin
+   * - DR38
+     - The macro's LVS would compare against the top's 19 ideal wire-load capacitors, which signoff refuses.
+     - medium
+     - ``make`` writes the macro's netlist without the estimated loads.
+     - ``macro``'s LVS
+     - not built yet: the macro comes with the drawing of the remaining leaves (pending list)
+   * - DR40
+     - A decoded output equals a registered one at every edge in zero-delay simulation, so the planned logic fault
+       could not be caught.
+     - medium
+     - ``tmc`` synthesises the controller with Yosys and counts the outputs that no flop drives.
+     - row ``logic_registered``; fault ``tmctl_decoded_hold``
+     - 0 on the design; the fault reads 1 (hold, driven by a gate) and is caught
+   * - DR41
+     - The model-moving circuit fault patches the bias cell's schematic, which stops reaching the simulation once
+       the bias cell is drawn.
+     - medium
+     - Both circuit faults move into the top when the bias cell is drawn.
+     - the ``faults`` check
+     - not due yet: the bias cell is still simulated from its schematic, where its fault is caught
+   * - DR42
+     - Removing the kick alone cannot meet 2.00 V: in the off phase several devices sit at the full supply, so vdd is
+       the floor.
+     - medium
+     - Budget from vdd: the kick on x at most 40 mV, 2.02 V or less at every 1.98 V point in mismatch.
+     - ``bootstrap_stress_high_supply``; ``stress`` in the stage
+     - the switch alone meets it (2.0075 V at most); in the stage the clock generator's p1s_b driver overshoots vdd
+       and puts 2.028 V on MGD at ff_cold (run U), inside the bar, over the aim: the pending list carries it
