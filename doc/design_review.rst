@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the stage was reviewed before any circuit existed, and a second round was worked through the first cut
-and the plan of the drawn blocks, the model, the logic and the test mode. Each finding below names the case that
+The plan of the stage was reviewed before any circuit existed, a second round was worked through the first cut
+and the plan of the drawn blocks, the model, the logic and the test mode, and a third through the finished stage
+run beside its sign-off. Each finding below names the case that
 failed, its severity, the fix that is now in the design (or the reason for none), the bench or run that covers it,
 and its present result with the run that made it. A part that is not built yet says so.
 
@@ -65,6 +66,8 @@ Runs named in the tables:
   step bound ten times tighter.
 - run W: ``signoff run signoff/cappair.toml`` after the pair's pins, shield and gradient case, with both layout
   faults; the five crossings of ``ratio``; the stage's ``gain`` at tt and ``sfdr`` at ss_hot.
+- run Y: ``make crossings`` at commit 4d78748 (the document "Crossings of the operating ranges"), with ``clk`` at
+  x_ss_hot_high run again after its advance measure was mended.
 
 First round: the plan
 ---------------------
