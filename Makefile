@@ -57,12 +57,13 @@ plots: netlists layout
 	for bench in $(PLOT_BENCHES); do signoff sim plots/plots.toml $$bench --corner tt --samples 0 || exit 1; done
 	$(PYTHON) tools/plots.py build/signoff doc
 
-# long records on the model (outside CI): its parameters at every corner from the model bench's blocks, then a
-# 4096-point spectrum and a slow ramp through the input range; the table goes to doc/model-records.md
-# signoff sim exits 1 here, since the blocks alone print no row's figure; records.py fails for any corner whose
-# parameters the run did not write (the run empties its folder first)
+# long records on the model (outside CI): the model against the transistors on sines kept out of its fit, at every
+# corner (the model bench with MODEL_RECORDS=1), and a 4096-point spectrum and a slow ramp on the model alone; the
+# table goes to doc/model-records.md
+# signoff sim exits 1 here, since the records print no row's figure; records.py fails for any corner whose records
+# the run did not write (the run empties its folder first)
 model-records: netlists layout
-	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+	-MODEL_RECORDS=1 signoff sim signoff/inslew.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	$(PYTHON) model/records.py build/signoff/inslew.sim.model/spec/model doc/model-records.md
 
 # the model bench's convergence run (design review DR15): its transistor stage at ten times tighter tolerances

@@ -38,19 +38,41 @@ def vid(coefficients, vout, centre=0.9):
     return float(np.polynomial.polynomial.polyval(vout - centre, coefficients))
 
 
-def tracking_error(vin, slope, error, vcm):
-    """tau0..tau2 (ns) and d2 of error = c + k u + (tau0 + tau1 u + tau2 u^2) s + d2 s^2, u = vin - vcm, s in V/ns
+def _records(name, record, size):
+    """A column for each record, 1 on its points: an offset of each record, and a gain once the caller multiplies by u"""
+    record = np.asarray(record)
+    if record.ndim != 1 or len(record) != size:
+        raise FitError(f"{name}: record labels of unequal length")
+    labels = np.unique(record)
+    return [(record == label).astype(float) for label in labels]
 
-    c and k, an offset and a gain of the sampling network, are fitted so as not to bias the rest, and dropped."""
+
+def _two_frequencies(name, u, slope, own):
+    """Refuses records that do not hold two sines at least a factor of 2 apart in frequency"""
+    omega = [math.sqrt(np.sum((m * slope) ** 2) / np.sum((m * u) ** 2)) for m in own if np.sum((m * u) ** 2) > 0]
+    if len(omega) < 2 or max(omega) < 2 * min(omega):
+        raise FitError(f"{name}: the records do not hold two frequencies a factor of 2 apart")
+
+
+def tracking_error(vin, slope, error, vcm, record):
+    """tau0..tau2 (ns), d2 and e2 of error = c_r + k_r u + e2 u^2 + (tau0 + tau1 u + tau2 u^2) s + d2 s^2
+
+    u = vin - vcm, s in V/ns, r the record (one coherent sine) that each point belongs to. c_r and k_r, an offset and
+    a gain of each record, are fitted so as not to bias the rest, and dropped: the second derivative of a sine is
+    -w^2 u, so a gain of the sampling network may move with the frequency. On one sine s^2 = (A w)^2 - w^2 u^2, so
+    d2 and e2 need two frequencies."""
     vin, slope, error = _checked("tracking_error", vin, slope, error)
     if len(vin) < 20:
         raise FitError(f"tracking_error: {len(vin)} points")
     u = vin - vcm
-    basis = np.column_stack([np.ones_like(u), u, slope, u * slope, u * u * slope, slope * slope])
+    own = _records("tracking_error", record, len(u))
+    _two_frequencies("tracking_error", u, slope, own)
+    basis = np.column_stack(own + [m * u for m in own] + [u * u, slope, u * slope, u * u * slope, slope * slope])
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
-        raise FitError("tracking_error: the input does not move over its range")
+        raise FitError("tracking_error: the records do not tell the terms apart (two frequencies, moving inputs)")
     terms, *_ = np.linalg.lstsq(basis, error, rcond=None)
-    return [float(t) for t in terms[2:5]], float(terms[5])
+    rest = [float(t) for t in terms[2 * len(own):]]
+    return rest[1:4], rest[4], rest[0]
 
 
 def line(x, y):
@@ -107,6 +129,19 @@ def tail_tau(time_ns, residual, t1, t2):
     return float((t2 - t1) / math.log(r1 / r2))
 
 
+def tail_tau_before(time_ns, residual, t1, t2, step=10.0, tries=3):
+    """tail_tau over [t1, t2], or over the same window moved earlier by step (ns), up to tries times
+
+    Where the slow tail has died into the solver's floor before t1 (a microvolt or less, crossing zero), the settling
+    that precedes it is what is left at the read, and its time constant stands in. Returns tau and the window's start."""
+    for k in range(tries + 1):
+        try:
+            return tail_tau(time_ns, residual, t1 - k * step, t2 - k * step), t1 - k * step
+        except FitError as error:
+            last = error
+    raise last
+
+
 def static_terms(levels, outs, coefficients, vcm):
     """g0, vos and ib of out = vcm + vos + g0 (vs - vcm) - ib (vid(out) - vid(out_p1)), from settled samples"""
     levels, outs = _checked("static_terms", levels, outs)
@@ -136,20 +171,33 @@ def settled(coefficients, g0, vos, ib, vcm, vs):
     return v
 
 
-def tail_law(falls, residuals, u, slope):
-    """k2, k3 and ks of residual = k0 + ku u + kv s + (k2 F^2 + k3 F^3 where F > 0) + ks s^2, least squares
+def settled_gain(coefficients, g0, vos, ib, vcm, step=1e-3):
+    """Slope of the settled amplify output against the sample at vcm"""
+    return (settled(coefficients, g0, vos, ib, vcm, vcm + step) - settled(coefficients, g0, vos, ib, vcm, vcm - step)) \
+        / (2 * step)
 
-    F is the fall from where amplify starts to the settled output, s the input slope at sampling (V/ns). k0, ku and kv,
-    an offset, a gain and a delay left by the static terms, are fitted so as not to bias the rest, and dropped."""
+
+def tail_law(falls, residuals, u, slope, record):
+    """k1, k2, k3, ks, l1 and l2 of the read's residual, least squares:
+
+        residual = c_r + k_r u + (kv + l1 u + l2 u^2) s + (k1 F + k2 F^2 + k3 F^3 where F > 0) + ks s^2
+
+    F is the fall from where amplify starts to the settled output, s the input slope at sampling (V/ns), r the record
+    of each point. c_r, k_r and kv, an offset and a gain of each record and a delay left by the static terms, are
+    fitted so as not to bias the rest, and dropped; l1 and l2 are a lag of the read that moves with the level."""
     falls, residuals, u, slope = _checked("tail_law", falls, residuals, u, slope)
     if np.count_nonzero(falls > 0) < 5:
         raise FitError("tail_law: fewer than five falls")
     rising = np.maximum(falls, 0.0)
-    basis = np.column_stack([np.ones_like(falls), u, slope, rising ** 2, rising ** 3, slope ** 2])
+    own = _records("tail_law", record, len(u))
+    _two_frequencies("tail_law", u, slope, own)
+    basis = np.column_stack(own + [m * u for m in own] + [slope, rising, rising ** 2, rising ** 3, slope ** 2,
+                                                          u * slope, u * u * slope])
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
-        raise FitError("tail_law: the falls do not spread")
+        raise FitError("tail_law: the records do not tell the terms apart")
     terms, *_ = np.linalg.lstsq(basis, residuals, rcond=None)
-    return float(terms[3]), float(terms[4]), float(terms[5])
+    rest = [float(t) for t in terms[2 * len(own):]]
+    return rest[1], rest[2], rest[3], rest[4], rest[5], rest[6]
 
 
 def corners(time, v, tol):

@@ -3,8 +3,10 @@
 // clk high is p1 (sampling), clk low is p2 (amplify); hold acts as clk held in its p1 half.
 //   p1:  out = vcm + vos_ota (the OTA in unity gain); Cs tracks the selected input.
 //   clk fall (p1a): the charge is frozen. Through the bootswitch, with the OTA holding x against the current into
-//        Cs, the sample lags and bends with the input slope s = dvin/dt:
-//          vs = vin - (tau0 + tau1 u + tau2 u^2) s - d2 s^2,   u = vin - vcm
+//        Cs, the sample bends with the input u = vin - vcm, and lags and bends with its slope s = dvin/dt:
+//          vs = vin - e2 u^2 - (tau0 + tau1 u + tau2 u^2) s - d2 s^2
+//        e2 is static; the slope terms come from sines of two frequencies, since on one sine s^2 is a static u^2.
+//        tau1 and tau2 hold the lag that the read shows beyond the sample on Cs, as charge onto x in the gap.
 //   p2:  the charge moves to Cf. The settled output solves
 //          out = vcm + vos + g0 (vs - vcm) - ib (vid(out) - vid(out_p1))
 //        where vid(out) = sum c_k (out - 0.9)^k, k = 0..8, is the OTA's differential input that holds its output at out
@@ -12,9 +14,10 @@
 //        After the gap the output starts from out_p1 + gap0 + gap1 (vs - vcm) + gap_s s (the input keeps moving
 //        Cs's bottom plate after the p1a fall, and the open-loop OTA carries that), slews at sr_rise or sr_fall toward
 //        the settled value and settles with one time constant tau_s once the distance is below sr tau_s. A fall of
-//        F volts from the start leaves a slow tail (k2_tail F^2 + k3_tail F^3 + ks_tail s^2) exp(-t / tau_tail), t
-//        from the start of amplify: the folded cascode's recovery from a falling slew, and from the OTA's open-loop
-//        excursion in the gap, which follows the input's move after the p1a fall; it sets the residual at the read.
+//        F volts from the start leaves a slow tail (k1_tail F + k2_tail F^2 + k3_tail F^3 + ks_tail s^2)
+//        exp(-t / tau_tail), t from the start of amplify: the folded cascode's recovery from a falling slew (static:
+//        the slow sine of the fit holds it), and from the OTA's open-loop excursion in the gap, which follows the
+//        input's move after the p1a fall; it sets the residual at the read.
 //   clk rise: out is valid, and holds until the gap has passed; then it returns to out_p1.
 // tsel is latched while p2 is on and selects atest_in in place of vin. atest_out follows out while aten is high.
 // Parameters: typical values below; +inslew_params=FILE reads "name value" lines over them at time 0.
@@ -42,13 +45,15 @@ module inslew_model (
   real tau1 = 0.0;        // ns/V
   real tau2 = 0.0;        // ns/V^2
   real d2 = 0.0;          // sample error from the square of the input slope, V / (V/ns)^2
+  real e2 = 0.0;          // static bend of the sample, V/V^2
   real gap0 = 0.13;       // output excursion in the gap before amplify, V, at vs = vcm
   real gap1 = 0.0;        // its change with vs - vcm, V/V
   real gap_s = 0.0;       // and with the input slope at sampling, V / (V/ns)
   real sr_rise = 0.085;   // slew rates of the amplify loop, V/ns
   real sr_fall = 0.075;
   real tau_s = 1.5;       // settling time constant of the amplify loop, ns
-  real k2_tail = 0.0;     // slow tail after a fall F: (k2_tail F^2 + k3_tail F^3), V
+  real k1_tail = 0.0;     // slow tail after a fall F: (k1_tail F + k2_tail F^2 + k3_tail F^3), V
+  real k2_tail = 0.0;
   real k3_tail = 0.0;
   real ks_tail = 0.0;     // and from the input slope s at sampling: ks_tail s^2, V / (V/ns)^2
   real tau_tail = 15.0;   // its time constant, ns
@@ -98,12 +103,14 @@ module inslew_model (
     else if (name == "tau1") tau1 = value;
     else if (name == "tau2") tau2 = value;
     else if (name == "d2") d2 = value;
+    else if (name == "e2") e2 = value;
     else if (name == "gap0") gap0 = value;
     else if (name == "gap1") gap1 = value;
     else if (name == "gap_s") gap_s = value;
     else if (name == "sr_rise") sr_rise = value;
     else if (name == "sr_fall") sr_fall = value;
     else if (name == "tau_s") tau_s = value;
+    else if (name == "k1_tail") k1_tail = value;
     else if (name == "k2_tail") k2_tail = value;
     else if (name == "k3_tail") k3_tail = value;
     else if (name == "ks_tail") ks_tail = value;
@@ -159,7 +166,7 @@ module inslew_model (
     else begin
       u = vin - vcm;
       s_fall = slope();
-      v = vin - (tau0 + u * (tau1 + u * tau2)) * s_fall - d2 * s_fall * s_fall;
+      v = vin - e2 * u * u - (tau0 + u * (tau1 + u * tau2)) * s_fall - d2 * s_fall * s_fall;
     end
     #0.5;
     if (!p1) begin
@@ -168,7 +175,7 @@ module inslew_model (
       out_0 = out_p1 + gap0 + gap1 * (vs - vcm) + gap_s * s_fall;
       out_f = out_settled(vs, vcm);
       f = (out_0 > out_f) ? out_0 - out_f : 0.0;
-      a_tail = f * f * (k2_tail + k3_tail * f) + ks_tail * s_fall * s_fall;
+      a_tail = f * (k1_tail + f * (k2_tail + k3_tail * f)) + ks_tail * s_fall * s_fall;
       t_p2 = t_fall + t_gap;
       amplifying = 1'b1;
     end
@@ -190,8 +197,8 @@ module inslew_model (
   initial begin
     read_params();
     vos_ota = out_reset(0.9) - 0.9;
-    dc_offset = (out_settled(0.75, 0.9) + out_settled(1.05, 0.9)) / 2.0 - 0.9;
-    dc_gain = (out_settled(1.05, 0.9) - out_settled(0.75, 0.9)) / 0.3;
+    dc_offset = (out_settled(0.75 - e2 * 0.0225, 0.9) + out_settled(1.05 - e2 * 0.0225, 0.9)) / 2.0 - 0.9;
+    dc_gain = (out_settled(1.05 - e2 * 0.0225, 0.9) - out_settled(0.75 - e2 * 0.0225, 0.9)) / 0.3;
     out = 0.9 + vos_ota;
     atest_out = 0.0;
     t_p1 = 0.0;

@@ -1,5 +1,6 @@
-* stage_sfdr: the transistor stage on the sfdr bench's stimulus, its 64 samples written with twelve digits
-* The circuit and stimulus are those of benches/sfdr.sp; model/bench.py fills in the tolerances and the step bound.
+* stage_sfdr: the transistor stage on a coherent sine, its samples written with twelve digits
+* The circuit is that of the sfdr bench; model/bench.py fills in the sine (amplitude, frequency, count of samples),
+* the tolerances and the step bound. The sfdr bench's stimulus is 0.15 V at 4.84375 MHz, 64 samples.
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
@@ -12,8 +13,8 @@ rbias vdd ibias 10meg
 vclk clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
-* 31 cycles in 64 samples at 10 MS/s
-vin_src vin_s 0 sin(0.9 0.15 4.84375meg)
+* the sine about vcm, at 10 MS/s
+vin_src vin_s 0 sin(0.9 {amp} {fin})
 rin vin_s vin 50
 
 vhold hold 0 0
@@ -32,13 +33,13 @@ save v(out)
 * tolerances and step bound, chosen by a run at ten times tighter (the design review's convergence run)
 * The charge tolerance is that of bootlin, so that each turn-off is integrated alike.
 option {options}
-tran 100n 6.81u 0 {tmax}
+tran 100n {tstop} 0 {tmax}
 
-* the samples at the clk rises at 500 ns to 6.8 us, after 4 warm-up samples, interpolated at those instants
+* the samples at the clk rises from 500 ns, after 4 warm-up samples, interpolated at those instants
 linearize v(out)
-let samples = vector(64)
+let samples = vector({count})
 let k = 0
-while k < 64
+while k < {count}
   let samples[k] = v(out)[k + 5]
   let k = k + 1
 end

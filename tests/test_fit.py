@@ -49,33 +49,72 @@ class OtaCurve(unittest.TestCase):
             fit.ota_curve(out, vid[:-1])
 
 
+def sines(stimuli=((15, 0.15), (1, 0.15), (7, 0.10))):
+    """u, s (V/ns) and the record label at the samples of coherent sines of 32 samples at 10 MS/s, as the bench
+    takes them"""
+    u, s, record = [], [], []
+    for k, (cycles, amplitude) in enumerate(stimuli):
+        w = 2 * math.pi * cycles / 32 * 1e7
+        t = (np.arange(32) * 100 + 51.9) * 1e-9
+        u.append(amplitude * np.sin(w * t))
+        s.append(amplitude * w * np.cos(w * t) * 1e-9)
+        record.append(np.full(32, k))
+    return np.concatenate(u), np.concatenate(s), np.concatenate(record)
+
+
 class TrackingError(unittest.TestCase):
-    def record(self, taus, d2):
-        t = np.linspace(0, 1e-6, 10001)
-        w = 2 * math.pi * 4.84375e6
-        vin = 0.9 + 0.15 * np.sin(w * t)
-        s = 0.15 * w * np.cos(w * t) * 1e-9
-        u = vin - 0.9
-        error = 2e-4 + 0.01 * u + (taus[0] + taus[1] * u + taus[2] * u * u) * s + d2 * s * s
-        return vin, s, error
+    def record(self, taus, d2, e2, stimuli=((15, 0.15), (1, 0.15), (7, 0.10))):
+        u, s, record = sines(stimuli)
+        # an offset and a gain that differ from record to record, as a second-order response's do with frequency
+        error = 2e-4 + 1e-5 * record + (0.01 + 2e-3 * record) * u + e2 * u * u
+        error = error + (taus[0] + taus[1] * u + taus[2] * u * u) * s + d2 * s * s
+        return 0.9 + u, s, error, record
 
     def test_known_terms(self):
-        vin, s, error = self.record((0.22, 0.006, 0.023), -1.8)
-        taus, d2 = fit.tracking_error(vin, s, error, 0.9)
-        for got, want in zip(taus, (0.22, 0.006, 0.023)):
+        vin, s, error, record = self.record((1.465, 0.006, -0.037), -0.2, 2.8e-5)
+        taus, d2, e2 = fit.tracking_error(vin, s, error, 0.9, record)
+        for got, want in zip(taus, (1.465, 0.006, -0.037)):
             self.assertAlmostEqual(got, want, delta=1e-6)
-        self.assertAlmostEqual(d2, -1.8, delta=1e-4)
+        self.assertAlmostEqual(d2, -0.2, delta=1e-4)
+        self.assertAlmostEqual(e2, 2.8e-5, delta=1e-8)
+
+    def test_square_of_slope_told_from_static_square(self):
+        # a static bend alone, and a square of the slope alone: each is found where it is, not in the other
+        vin, s, error, record = self.record((0.0, 0.0, 0.0), 0.0, 1e-4)
+        taus, d2, e2 = fit.tracking_error(vin, s, error, 0.9, record)
+        self.assertAlmostEqual(e2, 1e-4, delta=1e-9)
+        self.assertAlmostEqual(d2, 0.0, delta=1e-5)
+        vin, s, error, record = self.record((0.0, 0.0, 0.0), -0.2, 0.0)
+        taus, d2, e2 = fit.tracking_error(vin, s, error, 0.9, record)
+        self.assertAlmostEqual(d2, -0.2, delta=1e-5)
+        self.assertAlmostEqual(e2, 0.0, delta=1e-9)
 
     def test_sign_of_slope_term(self):
-        vin, s, error = self.record((0.22, -0.006, 0.0), 1.8)
-        taus, d2 = fit.tracking_error(vin, s, error, 0.9)
+        vin, s, error, record = self.record((0.22, -0.006, 0.0), 1.8, -3e-5)
+        taus, d2, e2 = fit.tracking_error(vin, s, error, 0.9, record)
         self.assertLess(taus[1], 0)
         self.assertGreater(d2, 0)
+        self.assertLess(e2, 0)
+
+    def test_one_frequency_fails(self):
+        # one sine, or two of one frequency: the square of the slope is a static square of the input
+        for stimuli in (((15, 0.15),), ((15, 0.15), (15, 0.10))):
+            vin, s, error, record = self.record((0.22, 0.0, 0.0), -0.2, 0.0, stimuli)
+            with self.assertRaises(fit.FitError):
+                fit.tracking_error(vin, s, error, 0.9, record)
 
     def test_still_input_fails(self):
         vin = np.full(100, 0.9)
         with self.assertRaises(fit.FitError):
-            fit.tracking_error(vin, np.zeros(100), np.zeros(100), 0.9)
+            fit.tracking_error(vin, np.zeros(100), np.zeros(100), 0.9, np.zeros(100))
+
+    def test_garbled_fails(self):
+        vin, s, error, record = self.record((0.22, 0.0, 0.0), -0.2, 0.0)
+        error[5] = math.nan
+        with self.assertRaises(fit.FitError):
+            fit.tracking_error(vin, s, error, 0.9, record)
+        with self.assertRaises(fit.FitError):
+            fit.tracking_error(vin, s, vin - 0.9, 0.9, record[:-1])
 
 
 class Amplify(unittest.TestCase):
@@ -108,21 +147,64 @@ class Amplify(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.tail_tau(t, 20e-6 * np.exp(t / 15.0), 90, 120)
 
+    def test_tail_window_moved_earlier(self):
+        # a settling of 3.5 ns whose last microvolts sink under a -0.7 uV floor from 205 ns: the windows from 190 and
+        # 180 ns cross zero, the one from 170 ns holds the settling alone
+        t = np.linspace(0, 300, 3001)
+        residual = 3e-3 * np.exp(-(t - 170.0) / 3.5) - 0.7e-6 * (t > 205.0)
+        tau, start = fit.tail_tau_before(t, residual, 190, 220)
+        print(f"  tail from {start} ns: tau {tau:.4f} ns")
+        self.assertEqual(start, 170)
+        self.assertAlmostEqual(tau, 3.5, delta=1e-3)
+        # a clean tail keeps its own window
+        tau, start = fit.tail_tau_before(t, -20e-6 * np.exp(-t / 15.0), 190, 220)
+        self.assertEqual(start, 190)
+        self.assertAlmostEqual(tau, 15.0, delta=1e-3)
+        # one that never decays, or decays too late for three steps back, fails
+        with self.assertRaises(fit.FitError):
+            fit.tail_tau_before(t, 20e-6 * np.exp(t / 15.0), 190, 220)
+        with self.assertRaises(fit.FitError):
+            fit.tail_tau_before(t, residual, 190, 220, tries=1)
+
     def test_tail_law(self):
-        # samples of a sine: falls from where amplify starts, with an offset, a gain and a delay term on top, and a
-        # term in the square of the slope
-        k = np.arange(64)
-        u = 0.15 * np.sin(2 * np.pi * 31 / 64 * k)
-        s = 0.0045 * np.cos(2 * np.pi * 31 / 64 * k)
-        falls = 0.17 - 2 * u - 10 * s
-        tail = np.where(falls > 0, 3e-5 * falls ** 2 - 4e-5 * falls ** 3, 0.0) + 0.8 * s ** 2
+        # the fit's records: falls from where amplify starts, with an offset and a gain of each record and a delay term
+        # on top, a term in the square of the slope, which the slow record tells from the falls' static part, and a lag
+        # that moves with the level
+        u, s, record = sines()
+        falls = 0.12 - 2 * u - 11.6 * s
+        tail = np.where(falls > 0, 5e-6 * falls + 3e-5 * falls ** 2 - 4e-5 * falls ** 3, 0.0) + 0.3 * s ** 2
+        lag = (0.005 * u + 0.056 * u * u) * s
         for sign in (+1, -1):
-            k2, k3, ks = fit.tail_law(falls, 1e-4 + 2e-3 * u - 0.05 * s + sign * tail, u, s)
+            k1, k2, k3, ks, l1, l2 = fit.tail_law(falls, 1e-4 * record + (2e-3 - 1e-3 * record) * u - 0.05 * s
+                                                  + sign * (tail + lag), u, s, record)
+            self.assertAlmostEqual(k1, sign * 5e-6, delta=1e-10)
             self.assertAlmostEqual(k2, sign * 3e-5, delta=1e-9)
             self.assertAlmostEqual(k3, sign * -4e-5, delta=1e-9)
-            self.assertAlmostEqual(ks, sign * 0.8, delta=1e-6)
+            self.assertAlmostEqual(ks, sign * 0.3, delta=1e-6)
+            self.assertAlmostEqual(l1, sign * 0.005, delta=1e-7)
+            self.assertAlmostEqual(l2, sign * 0.056, delta=1e-6)
         with self.assertRaises(fit.FitError):
-            fit.tail_law(-np.abs(falls), tail, u, s)
+            fit.tail_law(-np.abs(falls), tail, u, s, record)
+        with self.assertRaises(fit.FitError):
+            fit.tail_law(falls, tail, u, s, record[:-1])
+        bad = tail.copy()
+        bad[3] = math.inf
+        with self.assertRaises(fit.FitError):
+            fit.tail_law(falls, bad, u, s, record)
+
+    def test_settled_gain(self):
+        # a linear OTA of 4000 in the amplify network: g0 / (1 + ib / 4000)
+        self.assertAlmostEqual(fit.settled_gain([0.0, 2.5e-4], 2.0, 0.0, 3.2, 0.9), 2.0 / (1 + 3.2 * 2.5e-4),
+                               delta=1e-9)
+        self.assertAlmostEqual(fit.settled_gain([0.0, 2.5e-4], 2.0, 0.0, 6.4, 0.9), 2.0 / (1 + 6.4 * 2.5e-4),
+                               delta=1e-9)
+
+    def test_tail_law_one_sine_fails(self):
+        # on one sine the square of the slope is a static square of the input, which the falls carry
+        u, s, record = sines(((15, 0.15),))
+        falls = 0.12 - 2 * u - 11.6 * s
+        with self.assertRaises(fit.FitError):
+            fit.tail_law(falls, 0.3 * s ** 2, u, s, record)
 
 
 class Plane(unittest.TestCase):

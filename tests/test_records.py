@@ -53,5 +53,49 @@ class Ramp(unittest.TestCase):
                 records.ramp_figures(self.write(folder, vin, out))
 
 
+class Agreement(unittest.TestCase):
+    LINES = ("tt 9 32 0.075 96.500 -96.500 -101.200 94.100 -94.100 -99.800\n"
+             "tt 5 32 0.15 90.200 -90.200 -97.000 94.600 -94.600 -98.100\n")
+
+    def write(self, folder, text):
+        path = pathlib.Path(folder) / "records.txt"
+        path.write_text(text)
+        return str(path)
+
+    def test_known_points(self):
+        with tempfile.TemporaryDirectory() as folder:
+            points = records.agreement(self.write(folder, self.LINES), "tt")
+        self.assertEqual([(p["cycles"], p["count"]) for p in points], [(9, 32), (5, 32)])
+        self.assertAlmostEqual(points[0]["amplitude"], 0.075, delta=1e-12)
+        # the model's SFDR less the stage's: pessimistic is negative, optimistic positive
+        self.assertAlmostEqual(points[0]["delta"], -2.4, delta=1e-9)
+        self.assertAlmostEqual(points[1]["delta"], +4.4, delta=1e-9)
+        self.assertAlmostEqual(points[1]["stage_hd3"], -97.0, delta=1e-9)
+
+    def test_worst_point_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as folder:
+            points = records.agreement(self.write(folder, self.LINES), "tt")
+        for order in (points, points[::-1]):
+            self.assertEqual(records.worst(order)["cycles"], 5)
+        # a pessimistic miss larger than an optimistic one is the worst, whichever comes first
+        big = dict(points[0], delta=-6.0)
+        for order in ([big, points[1]], [points[1], big]):
+            self.assertAlmostEqual(records.worst(order)["delta"], -6.0, delta=1e-12)
+
+    def test_garbled_fails(self):
+        bad = (self.LINES.replace("96.500 -96.500", "96.500 nan"), self.LINES.replace(" -99.800", ""),
+               self.LINES.replace("tt 5", "ss_hot 5"), self.LINES.replace("9 32", "16 32"),
+               self.LINES.replace("9 32", "6 32"),
+               self.LINES.replace("0.075", "x"), "")
+        with tempfile.TemporaryDirectory() as folder:
+            for text in bad:
+                with self.assertRaises(SystemExit):
+                    records.agreement(self.write(folder, text), "tt")
+            with self.assertRaises(SystemExit):
+                records.agreement(str(pathlib.Path(folder) / "missing.txt"), "tt")
+        with self.assertRaises(SystemExit):
+            records.worst([])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -271,6 +271,29 @@ at ff_cold with "timestep too small" at a phase source (the first model runs of 
 The network keeps ngspice's own abstol of 1e-12. `make model-records` stopped for the same session's blocks-only run, since signoff exits 1 when no row's figure is
 printed; the target now runs past that exit, and records.py fails for a corner without parameters.
 
+**The model held only on its fitting sine (DR30).** The distortion terms were fitted on the sfdr bench's own sine.
+On one coherent sine s^2 = (A w)^2 - w^2 u^2, so d2 and ks_tail took up the transistors' static u^2, and the model's
+HD2 fell as f^2 where the stage's did not: 15.9 dB optimistic at 2.81 MHz and 0.075 V at tt. At 1 cycle in 32 the
+stage's HD2 is 3.44 uV and static. The sampling network with its OTA now runs three sines in turn, each a coherent
+record of 32 samples: 15 cycles (4.69 MHz) at 0.15 V, 1 cycle at 0.15 V (the static part) and 7 cycles (2.19 MHz)
+at 0.10 V. Each record gets an offset and a gain of its own, since the network's gain moves with w^2; the fit adds a
+static bend of the sample (e2), a term linear in the fall (k1_tail), and the read's lag, folded into tau1 and tau2.
+The DC levels are bent by e2 before the static fit, and no stimulus of the agreement rows is in any fit. Attempts
+(offline, against the stage's records at tt; run X): the old law on two parallel copies left an 84 uV residual,
+because one gain was shared across frequencies; per-record terms and e2 gave +4.3 dB on the held-out sine, the
+read's lag +2.6 dB but a static HD2 4.64 uV against 3.44; one copy running the sines in turn missed at 7.8 dB until
+the switch from one sine to the next was moved off a read's instant (a 31 uV outlier); k1_tail gave +2.0 dB, which
+was kept. `model_agreement` is 0.01 to 0.24 dB, the held-out sine at tt (9 cycles of 0.075 V in 32 samples) 2.05 dB
+(run X). At half amplitude the model stays optimistic: `make model-records` misses 4 of its 25 points, all at
+0.075 V, by 3.3 to 5.0 dB, because the stage's HD2 falls more slowly than the square of the amplitude while every
+model term falls as its square; the pending list carries it.
+
+**A tail that died before the read.** With the OTA's reference devices redrawn, the OTA runs 7 % more current and
+at ff_hot the amplify step's slow tail had fallen under a microvolt by the read and crossed zero, so the bench's
+time constant (read from 10 ns before to 20 ns after the read) had no decaying tail and the model bench stopped. The
+window now moves earlier by 10 ns at a time, up to 30 ns, until the residual decays; there the settling that precedes
+the tail stands in, which is all that is left at the read (`tail_from_read_ns`).
+
 **A fault that moves the model.** The PMOS cascode reference of the bias cell drawn 28 um wide instead of 2.8 um
 (`tests/faults/bias_cascode_ref_wide.patch`) raises vbcp and leaves the OTA's PMOS sources too little headroom: the
 OTA's gain falls to 49 to 54 dB, and `ota_gain` catches it at every corner (the `faults` check, run O). The model's
