@@ -66,8 +66,13 @@ Runs named in the tables:
   step bound ten times tighter.
 - run W: ``signoff run signoff/cappair.toml`` after the pair's pins, shield and gradient case, with both layout
   faults; the five crossings of ``ratio``; the stage's ``gain`` at tt and ``sfdr`` at ss_hot.
+- run X: ``signoff sim`` of ``model`` at tt, then at every corner, on a copy of commit a25f6dd with the refitted model,
+  each timed, with the stage's records at tt analysed offline for the attempts; ``make model-records`` on the same
+  copy; and ``model`` at ff_hot at commit 4d78748 after the tail's window was mended.
 - run Y: ``make crossings`` at commit 4d78748 (the document "Crossings of the operating ranges"), with ``clk`` at
   x_ss_hot_high run again after its advance measure was mended.
+- run Z: ``.ci/run`` on a clean clone of commit 4869261 with an empty HOME, timed; the figures of the README and the
+  datasheet.
 
 First round: the plan
 ---------------------
@@ -303,7 +308,8 @@ Second round: the first cut and the plan of the remaining work
      - ``.ci/run`` on a clean clone of commit cf6fc87 with an empty HOME took 15 min 6 s on 8 cores and 96 min 15 s of CPU
        time, under the 100 core-minute cap (run O); the same design and benches took 15 min 47 s and 101 min 1 s
        in a second run (run P, commit a63ed8a), over it. Between runs of one commit the CPU time spreads by some
-       5 %, so the cap is not held with margin; the pending list carries it. With the model, the controller and
+       5 %, so the cap was not held with margin. The third round (DR37) set the budget at 180 core-minutes and the
+       specification's 30-minute aim; run Z took 21 min 12 s and 119.4 core-minutes. With the model, the controller and
        the test mode first in, at commit 81d087f, it took 19 min 41 s and 108 min 26 s (run G); then 17 min 50 s and 105 min 35 s at commit 55928c7 (run M) and
        16 min 2 s and 101 min 41 s at commit 9a29328 (run N), as step bounds were widened and simulated time
        where nothing is read was cut, each change compared at every corner first (runs H, I and L; the design
@@ -370,7 +376,17 @@ estimate. The last five rows come from a review of the revised plan.
      - None needed: with the kit's junctions no row loses margin.
      - one recorded ``sfdr`` and ``settle`` run at their worst corners with the kit's junction models added
      - SFDR at ss_hot 77.359 against 77.434 dBc; settling at ss_cold 0.0068 against 0.0072 % (run U)
-   * - DR31
+   * - DR30
+     - The model agrees only on the stimulus it was fitted on: on one coherent sine the slope-squared terms cannot be
+       told from a static u^2 error, and four of eight other stimuli miss by 3.9 to 5.4 dB, every one optimistic.
+     - high
+     - Each term fitted where it can be told apart: DC levels for the static terms, and on the sampling network three
+       sines in turn (two frequencies, two amplitudes, a slow record), each record with its own offset and gain, a
+       static bend e2 and a linear fall term; no stimulus of an agreement row is fitted.
+     - ``model_agreement`` at every corner; own row ``model_agreement_heldout`` at tt; ``make model-records``
+     - 0.011 to 0.334 dB at the corners and 2.122 dB held out at tt (run Z); in the records 21 of 25 points within
+       3 dB, and 4 at half amplitude optimistic by 3.3 to 5.0 dB (run X), which the pending list carries
+
      - The controller's outputs could be decoded from its state and glitch as it changes; the benches override the
        step count; the reset test, X-optimistic, sees known outputs over an unknown state.
      - medium
@@ -417,12 +433,29 @@ estimate. The last five rows come from a review of the revised plan.
      - the pending list; run V
      - reset loop 61.7 deg at ss_cold (run T), 58.6 deg at x_ss_cold (run Y); run V moved SFDR by 0.8 dB at tt and
        0.01 dB at ss_hot and settling by 0.001 % at ss_cold, each under a tenth of its margin
+   * - DR37
+     - The budget of DR24 was set for a 2-core machine; the drawn leaves, the macro and the rows above add some 30 to
+       60 core-minutes.
+     - medium
+     - The specification's 30-minute aim on 8 cores and at most 180 core-minutes; faults and mismatch on short benches.
+     - the recorded ``.ci/run`` timing
+     - 21 min 12 s and 119.4 core-minutes (run Z), with the model's held-out stage, the high-supply stress row in
+       mismatch, the gradient case and two more faults
    * - DR38
      - The macro's LVS would compare against the top's 19 ideal wire-load capacitors, which signoff refuses.
      - medium
      - ``make`` writes the macro's netlist without the estimated loads.
      - ``macro``'s LVS
      - not built yet: the macro comes with the drawing of the remaining leaves (pending list)
+   * - DR39
+     - A refit and a held-out comparison at every corner would add some 70 core-minutes and make the model bench's
+       longest run 25 minutes.
+     - medium
+     - The held-out comparison runs at tt only, inside the model bench's own run; every corner and more stimuli go to
+       ``make model-records``.
+     - the recorded ``.ci/run`` timing; ``make model-records``
+     - the model bench at tt took 807 s against 657 s before (run X); run Z within the budget (DR37); the records at
+       every corner are in "Long records on the model"
    * - DR40
      - A decoded output equals a registered one at every edge in zero-delay simulation, so the planned logic fault
        could not be caught.
