@@ -423,15 +423,16 @@ estimate. The last five rows come from a review of the revised plan.
      - medium
      - The estimate corrected; three attempts at the stretch row, each with its cost.
      - ``noise`` at every corner
-     - 148 to 212 uV (run S); the attempts reached 116 to 172 uV at best, at the cost of settling (0.116 % at
-       ss_hot); the stretch row stays unmet and in the pending list
+     - 150.05 to 212.99 uV (run Z; 148 to 212 uV in run S, before the OTA's reference devices were redrawn); the
+       attempts reached 116 to 172 uV at best, at the cost of settling (0.116 % at ss_hot, run S); the stretch row
+       stays unmet and in the pending list
    * - DR36
      - DR10's 65 to 70 deg target and DR4's convergence run on the extracted blocks are missing from the pending
        list, and several figures in the design notes name no run.
      - low
      - The pending list carries DR10's target with its figures; the convergence run was made; the notes name runs.
      - the pending list; run V
-     - reset loop 61.7 deg at ss_cold (run T), 58.6 deg at x_ss_cold (run Y); run V moved SFDR by 0.8 dB at tt and
+     - reset loop 61.6 deg at ss_cold (run Z), 58.6 deg at x_ss_cold (run Y); run V moved SFDR by 0.8 dB at tt and
        0.01 dB at ss_hot and settling by 0.001 % at ss_cold, each under a tenth of its margin
    * - DR37
      - The budget of DR24 was set for a 2-core machine; the drawn leaves, the macro and the rows above add some 30 to
@@ -477,4 +478,4 @@ estimate. The last five rows come from a review of the revised plan.
      - Budget from vdd: the kick on x at most 40 mV, 2.02 V or less at every 1.98 V point in mismatch.
      - ``bootstrap_stress_high_supply``; ``stress`` in the stage
      - the switch alone meets it (2.0075 V at most); in the stage the clock generator's p1s_b driver overshoots vdd
-       and puts 2.028 V on MGD at ff_cold (run U), inside the bar, over the aim: the pending list carries it
+       and puts 2.028 V on MGD at ff_cold (runs U and Z), inside the bar, over the aim: the pending list carries it
