@@ -24,7 +24,7 @@ vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm tm 0 pwl(0 0 4.5u 0 4.501u {vdd} 29.5u {vdd} 29.501u 0)
 
 * tmctl, compiled by Icarus (make cosim), on the stage's clk pin
-* Output delays and edges from the routed controller's timing (make tm-timing, run R1 in the design notes): the
+* Output delays and edges from the routed controller's timing (make tm-timing, run R in the design review): the
 * latest clk-fall-to-output arrival at the kit's Liberty nearest the corner, less the 0.1 ns input bridge and half
 * the output ramp, whose 0-100 % time is the Liberty's 20-80 % slew over 0.6. The supply picks the corner; at 1.62 V
 * and 1.98 V the cold Liberty, whose edges are the later, stands for both temperatures. aten_b comes from its own
