@@ -463,3 +463,8 @@ record and the mismatch samples of `step` and `gain`; none of the remaining boun
 Wider bounds that saved little were not taken (run L): `sfdr` at 2 ns saved a tenth to a sixth of its time and
 moved SFDR by up to 1.2 dB; `gain` at 2 ns and `clk` at 1 ns saved nothing that could be told from the spread of
 the timings; `step` at 4 ns saved a tenth and moved the worst error by 24 uV.
+
+**CI with the third round's rows.** The held-out transistor stage of the model bench (at tt only), its longer
+sampling-network record, the switch's high-supply row (60 runs of the short switch-alone bench), the gradient case,
+the noise probe and two more faults took `.ci/run` to 21 min 12 s and 119.4 core-minutes (run Z), against the 30-minute
+aim and the 180 core-minutes of the design review (DR37); the model bench at tt alone went from 657 to 807 s (run X).
