@@ -384,8 +384,9 @@ estimate. The last five rows come from a review of the revised plan.
        sines in turn (two frequencies, two amplitudes, a slow record), each record with its own offset and gain, a
        static bend e2 and a linear fall term; no stimulus of an agreement row is fitted.
      - ``model_agreement`` at every corner; own row ``model_agreement_heldout`` at tt; ``make model-records``
-     - 0.011 to 0.334 dB at the corners and 2.122 dB held out at tt (run Z); in the records 21 of 25 points within
-       3 dB, and 4 at half amplitude optimistic by 3.3 to 5.0 dB (run X), which the pending list carries
+     - 0.011 to 0.334 dB at the corners and 2.122 dB held out at tt (run Z); in the records at commit 351891d 22 of
+       25 points within 3 dB, and 3 at half amplitude optimistic by 3.5 to 5.1 dB ("Long records on the model"; 4 of
+       25 in run X, before the OTA's redraw), which the pending list carries
 
      - The controller's outputs could be decoded from its state and glitch as it changes; the benches override the
        step count; the reset test, X-optimistic, sees known outputs over an unknown state.

@@ -314,8 +314,8 @@ CI prints, each with its best figure:
 - noise (stretch row): the corrected estimate misses 150 uV at four corners (see above). Three attempts, each
   recorded in the design notes with its figures, reached 116 to 172 uV at best but cost the settling row; the row
   stays unmet.
-- The model at half the sfdr bench's amplitude: `make model-records` finds 4 of its 25 points more than 3 dB
-  optimistic (3.3 to 5.0 dB, all at 0.075 V). The held-out row at tt and every full-amplitude point are met.
+- The model at half the sfdr bench's amplitude: `make model-records` finds 3 of its 25 points more than 3 dB
+  optimistic (3.5 to 5.1 dB, all at 0.075 V). The held-out row at tt and every full-amplitude point are met.
 - Design targets of the review that are not met: the reset loop's 65 to 70 degrees (61.6 at ss_cold, 58.6 at the
   slow, cold crossing; its row's bar is 45); 2.02 V on the bootstrapped switch at every 1.98 V point, which the
   switch alone meets and the stage misses by 8 mV at ff_cold, where the clock generator's p1s_b driver overshoots

@@ -284,9 +284,9 @@ because one gain was shared across frequencies; per-record terms and e2 gave +4.
 read's lag +2.6 dB but a static HD2 4.64 uV against 3.44; one copy running the sines in turn missed at 7.8 dB until
 the switch from one sine to the next was moved off a read's instant (a 31 uV outlier); k1_tail gave +2.0 dB, which
 was kept. `model_agreement` is 0.01 to 0.24 dB, the held-out sine at tt (9 cycles of 0.075 V in 32 samples) 2.05 dB
-(run X). At half amplitude the model stays optimistic: `make model-records` misses 4 of its 25 points, all at
-0.075 V, by 3.3 to 5.0 dB, because the stage's HD2 falls more slowly than the square of the amplitude while every
-model term falls as its square; the pending list carries it.
+(run X). At half amplitude the model stays optimistic: `make model-records` missed 4 of its 25 points in run X
+and 3 at commit 351891d, all at 0.075 V, by 3.3 to 5.1 dB, because the stage's HD2 falls more slowly than the square
+of the amplitude while every model term falls as its square; the pending list carries it.
 
 **A tail that died before the read.** With the OTA's reference devices redrawn, the OTA runs 7 % more current and
 at ff_hot the amplify step's slow tail had fallen under a microvolt by the read and crossed zero, so the bench's
