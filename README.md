@@ -113,8 +113,8 @@ power-up):
 make && signoff sim signoff/inslew.toml step --corner tt --samples 0
 ```
 
-Run the tests (the own tests of the spectrum script, the model's fitting and its long records, then `signoff run`
-on every configuration in `signoff/`):
+Run the tests (the own tests of the spectrum script, the model's fitting and its long records, and the
+registered-output check, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make check
