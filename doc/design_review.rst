@@ -73,6 +73,8 @@ Runs named in the tables:
   x_ss_hot_high run again after its advance measure was mended.
 - run Z: ``.ci/run`` on a clean clone of commit 4869261 with an empty HOME, timed; the figures of the README and the
   datasheet.
+- run Z2: ``.ci/run`` on a clean clone of commit db50ef9 with an empty HOME, timed; its design and benches are those
+  of run Z (a comment in ``benches/tm.sp`` aside), and only documents, pictures and the records differ.
 
 First round: the plan
 ---------------------
@@ -441,8 +443,9 @@ estimate. The last five rows come from a review of the revised plan.
      - medium
      - The specification's 30-minute aim on 8 cores and at most 180 core-minutes; faults and mismatch on short benches.
      - the recorded ``.ci/run`` timing
-     - 21 min 12 s and 119.4 core-minutes (run Z), with the model's held-out stage, the high-supply stress row in
-       mismatch, the gradient case and two more faults
+     - 21 min 12 s and 119.4 core-minutes (run Z), and 23 min 0 s and 132.7 core-minutes for the same design
+       (run Z2), with the model's held-out stage, the high-supply stress row in mismatch, the gradient case and two
+       more faults
    * - DR38
      - The macro's LVS would compare against the top's 19 ideal wire-load capacitors, which signoff refuses.
      - medium

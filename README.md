@@ -121,8 +121,9 @@ make check
 ```
 
 `.ci/run` installs what is missing, builds from source and runs `make check`. On a clean clone of commit 4869261
-with an empty HOME it took 21 min 12 s on 8 cores and 119.4 core-minutes of CPU time (run Z), inside the 30-minute
-aim and the design review's 180 core-minutes (DR37).
+with an empty HOME it took 21 min 12 s on 8 cores and 119.4 core-minutes of CPU time (run Z); a second clean-clone
+run at commit db50ef9, whose design and benches are those of run Z, took 23 min 0 s and 132.7 core-minutes (run Z2).
+Both are inside the 30-minute aim and the design review's 180 core-minutes (DR37).
 
 Outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges (some 10 minutes);
 `make model-records` runs the stage and the model on five sines kept out of the fit at every corner, then the

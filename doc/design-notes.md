@@ -466,5 +466,6 @@ the timings; `step` at 4 ns saved a tenth and moved the worst error by 24 uV.
 
 **CI with the third round's rows.** The held-out transistor stage of the model bench (at tt only), its longer
 sampling-network record, the switch's high-supply row (60 runs of the short switch-alone bench), the gradient case,
-the noise probe and two more faults took `.ci/run` to 21 min 12 s and 119.4 core-minutes (run Z), against the 30-minute
-aim and the 180 core-minutes of the design review (DR37); the model bench at tt alone went from 657 to 807 s (run X).
+the noise probe and two more faults took `.ci/run` to 21 min 12 s and 119.4 core-minutes (run Z), and 23 min 0 s
+and 132.7 core-minutes in a second run of the same design (run Z2), against the 30-minute aim and the 180
+core-minutes of the design review (DR37); the model bench at tt alone went from 657 to 807 s (run X).
