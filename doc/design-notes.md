@@ -409,18 +409,19 @@ parasitics on g and ct: 2.034 V at ff_cold before the x clamp (run C), 2.0066 V 
 ## Extraction against the estimates
 
 The wire loads and junction estimates of the schematics were removed when the blocks were drawn, so the extraction
-is the only source of these capacitances now. The table compares them (fF, `signoff extract` of each configuration;
+is the only source of these capacitances now. The table compares them (fF, `signoff extract` of each configuration
+with the blocks as drawn at commit e910d1d, wiring capacitance only;
 bootswitch figures to vss and vdd together).
 
 | net | estimate | extracted |
 |---|---|---|
-| OTA f1, f2 | 10, 10 | 95, 99 |
-| OTA d1, out, pb, tail | 8, 5, 10, 5 | 32, 25, 101, 25 |
+| OTA f1, f2 | 10, 10 | 94, 93 |
+| OTA d1, out, pb, tail | 8, 5, 10, 5 | 34, 28, 109, 31 |
 | pair x, bs, f to vss | 20, 60, 35 | 162.3, 58.8, 37.2 (17.0, 27.6, 21.1 before the met5 shield) |
-| bootswitch g (wire) | 6 | 5.5 to the rails, 11.9 in all |
+| bootswitch g (wire) | 6 | 5.4 to the rails, 11.7 in all |
 | bootswitch ct (well and wire) | 14 | 6.5 to the rails |
 | bootswitch cb (well and wire) | 22 | 12.9 to the rails |
-| bootswitch bm (well) | 20 | 9.1 to the rails |
+| bootswitch bm (well) | 20 | 9.0 to the rails |
 | bootswitch m (well) | 8 | 7.1 to the rails |
 
 Magic's sky130A technology counts 120 aF/um2 for a p-well over deep n-well and for an n-well over substrate, with no
