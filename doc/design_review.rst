@@ -322,7 +322,7 @@ Third round: the finished stage, run beside its sign-off
 Held when every part of the specification had landed, by running the stage where the sign-off corners do not reach
 (other process skews, the 1.98 V crossings in mismatch), reading the layouts device by device, trying the model and
 the logic on cases they were never fitted or checked on, and reading the documents, the tests and the noise
-estimate. The last five rows come from a review of the revised plan.
+estimate. Rows DR38 to DR42 come from a review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +483,10 @@ estimate. The last five rows come from a review of the revised plan.
      - ``bootstrap_stress_high_supply``; ``stress`` in the stage
      - the switch alone meets it (2.0075 V at most); in the stage the clock generator's p1s_b driver overshoots vdd
        and puts 2.028 V on MGD at ff_cold (runs U and Z), inside the bar, over the aim: the pending list carries it
+   * - DR43
+     - With clk high as vdd falls, or vdd collapsing within a sampling phase, the boosted gate keeps its charge: over
+       2.05 V.
+     - high
+     - Datasheet and README: stop clk low before removing vdd.
+     - no bench removes vdd
+     - not simulated here

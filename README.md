@@ -45,9 +45,9 @@ datasheet (doc/datasheet.md) gives every corner.
 | settling error of a 0.6 V step, both directions (`settling`) | at most 0.1 % | 0.0078529 % | ss_cold | met |
 | SFDR, 0.6 Vpp output, 31 cycles in 64 samples (`sfdr`) | at least 60 dBc | 76.408 dBc | ss_hot | met |
 | non-overlap, every gap (`nonoverlap`) | 2 to 6 ns | 2.7176 ns (largest 3.785) | ff_hot | met |
-| amplify-loop phase margin (`phase_margin`) | at least 60 deg | 75.236 deg | ff_cold | met |
+| amplify-loop phase margin at out = 1.2 V (`phase_margin`) | at least 60 deg | 75.236 deg | ff_cold | met |
 | reset-loop phase margin (`phase_margin_reset`) | at least 45 deg | 61.648 deg | ss_cold | met |
-| amplify-loop phase margin, aten on and the 50 pF pin (`phase_margin_aten`, own) | at least 60 deg | 101.94 deg | ff_hot | met |
+| amplify-loop phase margin at out = 1.2 V, aten on and the 50 pF pin (`phase_margin_aten`, own) | at least 60 deg | 101.94 deg | ff_hot | met |
 | bootstrap device terminal difference, in the stage (`bootstrap_stress`) | at most 2.05 V | 2.0284 V | ff_cold | met |
 | bootswitch terminal difference over a test-mode run (`tm_stress`, own) | at most 2.05 V | 2.0303 V | ff_cold | met |
 | OTA open-loop gain, 0.6 to 1.2 V (`ota_gain`) | at least 60 dB | 63.704 dB | ss_hot | met |
@@ -155,6 +155,8 @@ generator keeps a non-overlap gap of 2 to 6 ns. In normal use hold, tsel and ate
 
 After power-up, or after the bias current returns, the generator keeps the bootstrapped switch off until one
 amplify phase has parked Cs's bottom plate at vcm. The first output after power-up is therefore not valid.
+Stop clk low before you remove vdd. If clk is high when vdd falls, or vdd collapses within a sampling phase, the
+bootstrapped gate keeps its boost and the switch's devices see more than the specification's 2.05 V.
 
 hold, tsel, aten and aten_b come from tmctl (`rtl/tmctl.sv`), the test-mode controller, which a production tester
 drives through clk (0.5 MHz or less), rst_n and tm; it reads tstep[1:0] and atest_out at the end of each p2 and

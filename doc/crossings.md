@@ -33,7 +33,7 @@ reads the advance from the second period on, and its rerun at that crossing is i
 | least OTA gain over 0.6 to 1.2 V, dB (`ota_gain`, at least 60) | 68.51 | 63.73 | 68.09 | 63.70 | 70.88 |
 | closed-loop gain (`gain`, 1.98 to 2.02) | 1.9982 | 1.9975 | 1.9981 | 1.9976 | 1.9983 |
 | gap excursion of out, mV | 139 | 74 | 136 | 79 | 197 |
-| amplify-loop phase margin, deg (`phase_margin`, at least 60) | 80.65 | 77.24 | 78.36 | 78.82 | 77.48 |
+| amplify-loop phase margin at out = 1.2 V, deg (`phase_margin`, at least 60) | 80.65 | 77.24 | 78.36 | 78.82 | 77.48 |
 | reset-loop phase margin, deg (`phase_margin_reset`, at least 45) | 58.63 | 78.13 | 80.54 | 75.66 | 77.91 |
 | Cs over Cf of the drawn pair (`cap_ratio`, 1.98 to 2.02) | 2.0003 | 2.0003 | 2.0002 | 2.0003 | 2.0002 |
 | Cs over Cf under the gradient (`cap_ratio_gradient`, 1.996 to 2.004) | 2.0003 | 2.0003 | 2.0002 | 2.0003 | 2.0002 |

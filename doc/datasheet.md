@@ -74,7 +74,9 @@ Cs (8 units) and Cf (4 units) are kit MIM capacitors of 0.25 pF each in a common
 
 In normal use hold = tsel = aten = 0 and aten_b = vdd (tmctl gives these after reset with tm low). After power-up,
 after the bias current returns, or after test mode, the first sample is not valid: the generator keeps the
-bootstrapped switch off until one amplify phase has parked Cs's bottom plate at vcm.
+bootstrapped switch off until one amplify phase has parked Cs's bottom plate at vcm. Stop clk low before you remove
+vdd. If clk is high when vdd falls, or vdd collapses within a sampling phase, the bootstrapped gate keeps its boost
+and the switch's devices see more than the specification's 2.05 V.
 
 ## Operating conditions
 
@@ -101,7 +103,8 @@ bootstrapped switch and the capacitor pair extracted from their layouts (capacit
 their schematics; **alone** is a drawn block alone, extracted, in its own configuration; **model** is the
 real-number model; **RTL**, **netlist** and **routed cells** are the controller. Where a row is judged at one corner
 only, the other columns show a dash; the mismatch rows are ten fixed-seed samples at tt, given as their range. Each
-figure is the worst at its corner where a bench prints several (every gap, every output level).
+figure is the worst at its corner where a bench prints several (every gap, every output level), except the two
+amplify-loop margins, which are at out = 1.2 V.
 
 | characteristic (row) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -115,9 +118,9 @@ figure is the worst at its corner where a bench prints several (every gap, every
 | input-referred noise (estimate; stretch) (`noise`) | ≤ 150 uV | 179.70 | 150.05 | 187.76 | 166.15 | 212.99 | ext |
 | non-overlap, smallest gap (`nonoverlap`) | 2 to 6 ns | 3.0268 | 3.5618 | 3.3771 | 2.7360 | 2.7176 | ext |
 | non-overlap, largest gap (`nonoverlap`) | 2 to 6 ns | 3.252 | 3.785 | 3.6312 | 2.9529 | 2.9411 | ext |
-| amplify-loop phase margin (`phase_margin`) | ≥ 60 deg | 76.588 | 90.455 | 83.12 | 75.236 | 76.974 | ext |
+| amplify-loop phase margin at out = 1.2 V (`phase_margin`) | ≥ 60 deg | 76.588 | 90.455 | 83.12 | 75.236 | 76.974 | ext |
 | reset-loop phase margin (`phase_margin_reset`) | ≥ 45 deg | 78.867 | 61.648 | 81.165 | 73.915 | 75.526 | ext |
-| amplify-loop phase margin, aten on, 50 pF pin (`phase_margin_aten`) | ≥ 60 deg | 117.41 | 124.72 | 119.79 | 106.03 | 101.94 | ext |
+| amplify-loop phase margin at out = 1.2 V, aten on, 50 pF pin (`phase_margin_aten`) | ≥ 60 deg | 117.41 | 124.72 | 119.79 | 106.03 | 101.94 | ext |
 | OTA open-loop gain, out 0.6 to 1.2 V (`ota_gain`) | ≥ 60 dB | 69.902 | 68.505 | 63.704 | 71.064 | 70.035 | ext; the same alone |
 | bootswitch device terminal difference, in the stage (`bootstrap_stress`) | ≤ 2.05 V | 1.8896 | 1.8935 | 1.8503 | 2.0284 | 2.0214 | ext |
 | bootswitch device terminal difference, alone (`bootstrap_stress`) | ≤ 2.05 V | 1.8896 | 1.8935 | 1.8502 | 2.0066 | 2.0064 | alone |
@@ -304,7 +307,7 @@ The reset-hold reading is vcm plus the OTA's own offset (under 0.1 mV at every c
 bootstrapped switch's phase, stays within 3.2 mV of ground and the test-input gate's p1t is on from the first clk
 rise, so reset-hold samples atest_in through that gate. The bootstrapped switch's largest terminal difference over
 the whole run, entry and exit included, stays within the 2.05 V limit. With aten on and the 50 pF pin, the amplify
-loop keeps 102 to 125 degrees of phase margin (`loop`, run Z).
+loop keeps 102 to 125 degrees of phase margin at out = 1.2 V (`loop`, run Z).
 
 ## What is not met yet
 
