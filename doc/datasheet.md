@@ -103,8 +103,8 @@ bootstrapped switch and the capacitor pair extracted from their layouts (capacit
 their schematics; **alone** is a drawn block alone, extracted, in its own configuration; **model** is the
 real-number model; **RTL**, **netlist** and **routed cells** are the controller. Where a row is judged at one corner
 only, the other columns show a dash; the mismatch rows are ten fixed-seed samples at tt, given as their range. Each
-figure is the worst at its corner where a bench prints several (every gap, every output level), except the two
-amplify-loop margins, which are at out = 1.2 V.
+figure is the worst at its corner where a bench prints several (every gap, every output level), unless its row names
+one level.
 
 | characteristic (row) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
